@@ -1,0 +1,34 @@
+CELLS := bias preamp postamp rc_lattice ac_couple tcomp acomp arm_gate wake_timer
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/ariel.toml
+PYTHON ?= python3
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist channel pulses test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 10 on an open or undriven net and still writes a netlist, so any non-zero exit fails the build
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice -l build/xschem/$*.log $< || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+channel: netlist
+	signoff sim $(CONFIG) channel --corner tt
+
+pulses: netlist
+	$(PYTHON) -m ariel.pulses
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

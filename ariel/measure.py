@@ -1,0 +1,284 @@
+"""Timing figures from the waveforms that the channel benches write with ngspice's wrdata."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# input pulses are 40 ns wide, and the lattice crossing and the arming window end within 250 ns of the
+# input's 50 % point, so a record must reach that far to show every edge that the shot can make
+RECORD_TAIL = 250e-9
+WAKE_TOLERANCE = 100e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name.
+
+    Lines starting with # are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header = lines[0][1].split()
+    missing = [name for name in ["time", *names] if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: header lacks {', '.join(missing)}")
+
+    rows = []
+    for number, line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+
+def crossings(time, value, level, rising):
+    """Interpolated times where value passes level in one direction."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pulse_starts(time, current, source):
+    """50 % points of the input pulses, each at half its own peak; every pulse must be positive and
+    complete, and the record must run on long enough after the last one."""
+    if abs(current.min()) > current.max():
+        raise MeasureError(f"{source}: input pulse is negative (photodiode polarity swapped)")
+    if current.max() <= 0:
+        raise MeasureError(f"{source}: no input pulse")
+    active = current > 0.02 * current.max()
+    begins = np.nonzero(~active[:-1] & active[1:])[0]
+    ends = np.nonzero(active[:-1] & ~active[1:])[0] + 1
+    if active[0] or begins.size != ends.size or np.any(ends < begins):
+        raise MeasureError(f"{source}: input pulse does not lie wholly within the record")
+
+    starts, peaks = [], []
+    for begin, end in zip(begins, ends):
+        segment = slice(begin, end + 1)
+        peak = current[segment].max()
+        starts.append(crossings(time[segment], current[segment], 0.5 * peak, rising=True)[0])
+        peaks.append(peak)
+    if time[-1] < starts[-1] + RECORD_TAIL:
+        raise MeasureError(f"{source}: record ends {(time[-1] - starts[-1]) * 1e9:.1f} ns after the pulse, "
+                           f"truncated")
+    return starts, peaks
+
+
+def pulse_start(time, current, source):
+    """50 % point and peak of the one input pulse of a record."""
+    starts, peaks = pulse_starts(time, current, source)
+    if len(starts) != 1:
+        raise MeasureError(f"{source}: {len(starts)} input pulses, expected one")
+    return starts[0], peaks[0]
+
+
+def output_edges(time, out, vdd, start, source):
+    """Rising edges of a logic output at vdd/2 after start, where the output must be low."""
+    if np.interp(start, time, out) > vdd / 2:
+        raise MeasureError(f"{source}: output is high when the input pulse starts")
+    edges = crossings(time, out, vdd / 2, rising=True)
+    return edges[edges > start]
+
+
+def walk(delays):
+    """Half the spread of a set of delays."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2:
+        raise MeasureError("walk needs at least two delays")
+    return 0.5 * (delays.max() - delays.min())
+
+
+def shot(path, vdd, extra=()):
+    """Input start, peak and output edges of one shot record."""
+    waves = read_waveforms(path, ["i(vsense)", "v(out)", *extra])
+    start, peak = pulse_start(waves["time"], waves["i(vsense)"], path)
+    edges = output_edges(waves["time"], waves["v(out)"], vdd, start, path)
+    return start, peak, edges, waves
+
+
+def lattice_crossing(waves, start, source):
+    """Falling zero crossing of the lattice output after its first lobe."""
+    time, lattice = waves["time"], waves["lattice"]
+    after = time >= start
+    peak_time = time[after][np.argmax(lattice[after])]
+    falls = crossings(time, lattice, 0.0, rising=False)
+    falls = falls[falls > peak_time]
+    if falls.size == 0:
+        raise MeasureError(f"{source}: lattice output never crosses zero after its first lobe")
+    return falls[0]
+
+
+def channel(folder, vdd):
+    """correct_shots, walk_ps and linear_walk_ps of the timed and quiet shots in folder."""
+    folder = Path(folder)
+    timed = sorted(folder.glob("timed_*.txt"))
+    quiet = sorted(folder.glob("quiet_*.txt"))
+    if not timed or not quiet:
+        raise MeasureError(f"{folder}: no timed or no quiet shot records")
+
+    correct = 0
+    delays, linear = [], []
+    for path in timed:
+        start, peak, edges, waves = shot(path, vdd, ["lattice"])
+        linear.append(lattice_crossing(waves, start, path) - start)
+        if len(edges) == 1:
+            correct += 1
+            delays.append(edges[0] - start)
+        print(f"shot {peak * 1e6:6.2f} uA: {len(edges)} edge(s)"
+              + (f", delay {(edges[0] - start) * 1e9:.4f} ns" if len(edges) else ""))
+    for path in quiet:
+        start, peak, edges, _ = shot(path, vdd)
+        correct += len(edges) == 0
+        print(f"shot {peak * 1e6:6.2f} uA below threshold: {len(edges)} edge(s)")
+
+    figures = {"correct_shots": correct, "linear_walk_ps": walk(linear) * 1e12}
+    if len(delays) == len(timed):
+        figures["walk_ps"] = walk(delays) * 1e12
+    else:
+        print("walk_ps not computed: a timed shot gave no single edge")
+    return figures
+
+
+def wake_up(settled_delay, shots):
+    """Earliest pulse delay after enable from which every later shot is timed within tolerance.
+
+    shots holds (delay after enable, timing delay or None) pairs in any order.
+    """
+    shots = sorted(shots)
+    if not shots:
+        raise MeasureError("no wake shots")
+    good = [delay is not None and abs(delay - settled_delay) <= WAKE_TOLERANCE for _, delay in shots]
+    if not good[-1]:
+        raise MeasureError("the last wake shot is not timed within tolerance, wake-up lies beyond the grid")
+    first = len(good)
+    while first > 0 and good[first - 1]:
+        first -= 1
+    return shots[first][0]
+
+
+def wake(folder, vdd):
+    """wake_up_us from wake_*.txt records and a settled.txt reference."""
+    folder = Path(folder)
+    start, _, edges, _ = shot(folder / "settled.txt", vdd)
+    if len(edges) != 1:
+        raise MeasureError(f"{folder / 'settled.txt'}: {len(edges)} edges in the settled reference")
+    settled = edges[0] - start
+
+    records = sorted(folder.glob("wake_*.txt"))
+    if not records:
+        raise MeasureError(f"{folder}: no wake records")
+    shots = []
+    for path in records:
+        waves = read_waveforms(path, ["i(vsense)", "v(out)", "v(en)"])
+        rises = crossings(waves["time"], waves["v(en)"], vdd / 2, rising=True)
+        if len(rises) != 1:
+            raise MeasureError(f"{path}: {len(rises)} enable edges, expected one")
+        try:
+            start, _, edges, _ = shot(path, vdd)
+        except MeasureError as error:
+            if "output is high" not in str(error):
+                raise
+            start, _ = pulse_start(waves["time"], waves["i(vsense)"], path)
+            edges = None
+            print(f"{path.name}: output rose before the pulse")
+        delay = edges[0] - start if edges is not None and len(edges) == 1 else None
+        print(f"{path.name}: pulse {(start - rises[0]) * 1e6:.3f} us after enable, "
+              + ("not timed" if delay is None else f"delay {delay * 1e9:.4f} ns"))
+        shots.append((start - rises[0], delay))
+    return {"wake_up_us": wake_up(settled, shots) * 1e6}
+
+
+def hazards(folder, vdd):
+    """false_edges over the hazard records, overload_edges and memory_shift_ps."""
+    folder = Path(folder)
+    expected = {"clear_late": 0, "early_pulse": 0, "tail_arm": 1}
+    false_edges = 0
+    for name, count in expected.items():
+        _, edges = pulses(folder / f"{name}.txt", vdd)
+        false_edges += abs(len(edges) - count)
+        print(f"{name}: {len(edges)} edge(s), expected {count}")
+
+    _, _, overload, _ = shot(folder / "overload.txt", vdd)
+
+    fresh_start, _, fresh_edges, _ = shot(folder / "fresh.txt", vdd)
+    starts, edges = pulses(folder / "after_clear.txt", vdd)
+    late = edges[edges > starts[-1]]
+    if len(fresh_edges) != 1 or len(late) != 1:
+        raise MeasureError(f"{folder}: the faint shot after clear or its fresh twin gave no single edge")
+    shift = (late[0] - starts[-1]) - (fresh_edges[0] - fresh_start)
+    return {"false_edges": false_edges, "overload_edges": len(overload), "memory_shift_ps": abs(shift) * 1e12}
+
+
+def pulses(path, vdd):
+    """Input pulse starts and the output edges after the first pulse, for records of several pulses."""
+    waves = read_waveforms(path, ["i(vsense)", "v(out)"])
+    starts, _ = pulse_starts(waves["time"], waves["i(vsense)"], path)
+    edges = output_edges(waves["time"], waves["v(out)"], vdd, starts[0], path)
+    return starts, edges
+
+
+def detector(folder, vdd):
+    """walk_ps of the detector fed the post amplifier's pulses; every shot must give one edge."""
+    folder = Path(folder)
+    records = sorted(folder.glob("timed_*.txt"))
+    if not records:
+        raise MeasureError(f"{folder}: no detector shot records")
+    delays = []
+    for path in records:
+        start, peak, edges, _ = shot(path, vdd)
+        if len(edges) != 1:
+            raise MeasureError(f"{path}: {len(edges)} edges, expected one")
+        delays.append(edges[0] - start)
+    return {"walk_ps": walk(delays) * 1e12}
+
+
+BENCHES = {"channel": channel, "wake": wake, "hazards": hazards, "detector": detector}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ariel.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder, float(vdd))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

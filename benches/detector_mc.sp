@@ -1,0 +1,46 @@
+detector_mc: timing detector replaying the typical post amplifier's six pulses, one mismatch sample a run
+.include spice/detector.spice
+.include tests/cases/detector_pulses.spice
+
+.param shot=1
+
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 0.5
+ven en_s 0 {vdd}
+ren en_s en 1k
+vclear clear_s 0 pwl(0 0 20n 0 22n {vdd} 220n {vdd} 222n 0)
+rclear clear_s clear 1k
+ethr thr_ref 0 vcm 0 1
+vthr_offset thr_o thr_ref 20m
+rthr thr_o thr 1k
+cout out 0 100f
+
+* the recorded pulse of the chosen shot, through the interconnect to the detector
+bpost_p post_p_s 0 v = (shot == 1) * v(pulse1_p) + (shot == 2) * v(pulse2_p) + (shot == 3) * v(pulse3_p)
++ + (shot == 4) * v(pulse4_p) + (shot == 5) * v(pulse5_p) + (shot == 6) * v(pulse6_p)
+bpost_n post_n_s 0 v = (shot == 1) * v(pulse1_n) + (shot == 2) * v(pulse2_n) + (shot == 3) * v(pulse3_n)
++ + (shot == 4) * v(pulse4_n) + (shot == 5) * v(pulse5_n) + (shot == 6) * v(pulse6_n)
+rpost_p post_p_s post_p 100
+rpost_n post_n_s post_n 100
+
+* the input current's shape, for the delay reference: the photodiode pulse of every recording
+ipd 0 pd_p pwl(0 0 399n 0 401n 1u 439n 1u 441n 0)
+vsense pd_p 0 0
+
+xbias vdd 0 pd ib_pre ib_post ib_tcomp ib_acomp vcm bias
+xwake vdd 0 en clear pd eq eqb wake_timer
+xdetector vdd 0 post_p post_n eq eqb thr vcm pd out armed ib_tcomp ib_acomp detector
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vsense) v(out)
+foreach index 1 2 3 4 5 6
+  alterparam shot=$index
+  reset
+  tran 0.1n 700n 0 0.1n
+  wrdata timed_$index.txt i(vsense) v(out)
+  destroy all
+end
+.endc
+.end

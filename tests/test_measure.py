@@ -1,0 +1,142 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ariel import measure
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+def test_cases_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(Path(__file__).parent / "make_cases.py"), str(tmp_path)], check=True)
+    made = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
+    kept = sorted(path.relative_to(CASES) for path in CASES.rglob("*.txt"))
+    assert made == kept
+    for name in made:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+def test_known_delays_and_walk():
+    figures = measure.channel(CASES / "channel_faint_slow", VDD)
+    assert figures["correct_shots"] == 7
+    # delays 55.00 to 55.30 ns: half the spread is 150 ps
+    assert figures["walk_ps"] == pytest.approx(150.0, abs=0.5)
+    # lattice crossings 54.00 to 54.08 ns
+    assert figures["linear_walk_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_single_delay_is_exact():
+    start, peak, edges, _ = measure.shot(CASES / "channel_faint_slow" / "timed_6u.txt", VDD)
+    assert start == pytest.approx(100e-9, abs=1e-13)
+    assert peak == pytest.approx(6e-6)
+    assert len(edges) == 1
+    assert edges[0] - start == pytest.approx(55.30e-9, abs=1e-12)
+
+
+def test_walk_does_not_depend_on_which_shot_is_slow():
+    faint = measure.channel(CASES / "channel_faint_slow", VDD)
+    strong = measure.channel(CASES / "channel_strong_slow", VDD)
+    assert faint["walk_ps"] == pytest.approx(strong["walk_ps"], abs=0.5)
+    assert measure.walk([1.0, 2.0, 5.0]) == measure.walk([5.0, 2.0, 1.0]) == 2.0
+
+
+def test_quiet_shot_with_an_edge_is_not_correct(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(folder / "timed_6u.txt", folder / "quiet_1.5u.txt")
+    assert measure.channel(folder, VDD)["correct_shots"] == 6
+
+
+def test_missing_edge_leaves_walk_out(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(folder / "quiet_1.5u.txt", folder / "timed_9.5u.txt")
+    figures = measure.channel(folder, VDD)
+    assert figures["correct_shots"] == 6
+    assert "walk_ps" not in figures
+
+
+def test_wake_up_after_a_late_miss():
+    # 0.6 us is timed, 0.8 us is 700 ps off, so wake-up is 1.0 us
+    assert measure.wake(CASES / "wake_late_miss", VDD)["wake_up_us"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_wake_up_with_early_hit():
+    # 80 ps off counts as timed
+    assert measure.wake(CASES / "wake_early_hit", VDD)["wake_up_us"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_wake_up_order_does_not_matter():
+    shots = [(1.0e-6, 55.2e-9), (0.4e-6, None), (0.8e-6, 56.0e-9), (0.6e-6, 55.2e-9), (1.2e-6, 55.2e-9)]
+    assert measure.wake_up(55.2e-9, shots) == pytest.approx(1.0e-6)
+    assert measure.wake_up(55.2e-9, list(reversed(shots))) == pytest.approx(1.0e-6)
+
+
+def test_wake_up_beyond_the_grid_fails():
+    with pytest.raises(measure.MeasureError, match="beyond the grid"):
+        measure.wake_up(55.2e-9, [(1.8e-6, 55.2e-9), (2.0e-6, None)])
+
+
+def test_negative_pulse_fails():
+    with pytest.raises(measure.MeasureError, match="polarity"):
+        measure.shot(CASES / "negative_pulse" / "timed_6u.txt", VDD)
+
+
+def test_inverted_output_fails():
+    with pytest.raises(measure.MeasureError, match="output is high"):
+        measure.shot(CASES / "inverted_output" / "timed_6u.txt", VDD)
+
+
+def test_truncated_record_fails():
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.shot(CASES / "truncated" / "timed_6u.txt", VDD)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(measure.MeasureError, match=":41: not a number"):
+        measure.shot(CASES / "garbled" / "timed_6u.txt", VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such waveform file"):
+        measure.shot(tmp_path / "timed_6u.txt", VDD)
+    with pytest.raises(measure.MeasureError, match="no timed or no quiet"):
+        measure.channel(tmp_path, VDD)
+
+
+def test_short_row_fails(tmp_path):
+    lines = (CASES / "channel_faint_slow" / "timed_6u.txt").read_text().splitlines()
+    lines[10] = " ".join(lines[10].split()[:-1])
+    path = tmp_path / "timed_6u.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.shot(path, VDD)
+
+
+def test_crossings_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0])
+    assert list(measure.crossings(time, value, 1.0, rising=True)) == [0.5, 2.5]
+    assert list(measure.crossings(time, value, 1.0, rising=False)) == [1.5]
+
+
+def test_command_line_prints_figures(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ariel.measure", "channel"], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(CASES / "channel_faint_slow"), "SIGNOFF_VDD": "1.8",
+                                 "PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parent.parent)
+    assert result.returncode == 0, result.stderr
+    assert "walk_ps = 150" in result.stdout
+    assert "correct_shots = 7" in result.stdout
+
+
+def test_command_line_fails_on_a_missing_record(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ariel.measure", "channel"], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"},
+                            cwd=Path(__file__).parent.parent)
+    assert result.returncode == 1
+    assert "=" not in result.stdout

@@ -79,11 +79,15 @@ def pulse_starts(time, current, source):
         raise MeasureError(f"{source}: input pulse does not lie wholly within the record")
 
     starts, peaks = [], []
+    previous_end = 0
     for begin, end in zip(begins, ends):
-        segment = slice(begin, end + 1)
-        peak = current[segment].max()
-        starts.append(crossings(time[segment], current[segment], 0.5 * peak, rising=True)[0])
+        top = begin + int(np.argmax(current[begin:end + 1]))
+        peak = current[top]
+        # a faint pulse crosses half its own peak below the detection level, so search from the last pulse
+        segment = slice(previous_end, top + 1)
+        starts.append(crossings(time[segment], current[segment], 0.5 * peak, rising=True)[-1])
         peaks.append(peak)
+        previous_end = end
     if time[-1] < starts[-1] + RECORD_TAIL:
         raise MeasureError(f"{source}: record ends {(time[-1] - starts[-1]) * 1e9:.1f} ns after the pulse, "
                            f"truncated")
@@ -137,8 +141,8 @@ def lattice_crossing(waves, start, source):
 def channel(folder, vdd):
     """correct_shots, walk_ps and linear_walk_ps of the timed and quiet shots in folder."""
     folder = Path(folder)
-    timed = sorted(folder.glob("timed_*.txt"))
-    quiet = sorted(folder.glob("quiet_*.txt"))
+    timed = sorted(folder.glob("timed_*"))
+    quiet = sorted(folder.glob("quiet_*"))
     if not timed or not quiet:
         raise MeasureError(f"{folder}: no timed or no quiet shot records")
 
@@ -190,7 +194,7 @@ def wake(folder, vdd):
         raise MeasureError(f"{folder / 'settled.txt'}: {len(edges)} edges in the settled reference")
     settled = edges[0] - start
 
-    records = sorted(folder.glob("wake_*.txt"))
+    records = sorted(folder.glob("wake_*"))
     if not records:
         raise MeasureError(f"{folder}: no wake records")
     shots = []
@@ -246,7 +250,7 @@ def pulses(path, vdd):
 def detector(folder, vdd):
     """walk_ps of the detector fed the post amplifier's pulses; every shot must give one edge."""
     folder = Path(folder)
-    records = sorted(folder.glob("timed_*.txt"))
+    records = sorted(folder.glob("timed_*"))
     if not records:
         raise MeasureError(f"{folder}: no detector shot records")
     delays = []

@@ -12,7 +12,7 @@ foreach amp 6u 9.5u 15u 24u 38u 60u
   reset
   tran 0.1n 700n 0 0.1n
   let lattice = v(xdut.xdetector.lat_p) - v(xdut.xdetector.lat_n)
-  wrdata timed_$amp.txt i(vsense) v(out) v(armed) lattice
+  wrdata timed_$amp i(vsense) v(out) v(armed) lattice
   destroy all
 end
 

@@ -15,11 +15,12 @@ vthr_offset thr_o thr_ref 20m
 rthr thr_o thr 1k
 cout out 0 100f
 
-* the recorded pulse of the chosen shot, through the interconnect to the detector
-bpost_p post_p_s 0 v = (shot == 1) * v(pulse1_p) + (shot == 2) * v(pulse2_p) + (shot == 3) * v(pulse3_p)
-+ + (shot == 4) * v(pulse4_p) + (shot == 5) * v(pulse5_p) + (shot == 6) * v(pulse6_p)
-bpost_n post_n_s 0 v = (shot == 1) * v(pulse1_n) + (shot == 2) * v(pulse2_n) + (shot == 3) * v(pulse3_n)
-+ + (shot == 4) * v(pulse4_n) + (shot == 5) * v(pulse5_n) + (shot == 6) * v(pulse6_n)
+* the recorded pulse of the chosen shot, through the interconnect to the detector; the selection
+* compares with a margin, because an exact == missed shots 3 and 6
+bpost_p post_p_s 0 v = (abs(shot - 1) < 0.5) * v(pulse1_p) + (abs(shot - 2) < 0.5) * v(pulse2_p) + (abs(shot - 3) < 0.5) * v(pulse3_p)
++ + (abs(shot - 4) < 0.5) * v(pulse4_p) + (abs(shot - 5) < 0.5) * v(pulse5_p) + (abs(shot - 6) < 0.5) * v(pulse6_p)
+bpost_n post_n_s 0 v = (abs(shot - 1) < 0.5) * v(pulse1_n) + (abs(shot - 2) < 0.5) * v(pulse2_n) + (abs(shot - 3) < 0.5) * v(pulse3_n)
++ + (abs(shot - 4) < 0.5) * v(pulse4_n) + (abs(shot - 5) < 0.5) * v(pulse5_n) + (abs(shot - 6) < 0.5) * v(pulse6_n)
 rpost_p post_p_s post_p 100
 rpost_n post_n_s post_n 100
 
@@ -39,7 +40,7 @@ foreach index 1 2 3 4 5 6
   alterparam shot=$index
   reset
   tran 0.1n 700n 0 0.1n
-  wrdata timed_$index.txt i(vsense) v(out)
+  wrdata timed_$index i(vsense) v(out)
   destroy all
 end
 .endc

@@ -25,7 +25,7 @@ foreach after 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8 2.0
   alterparam t_pulse1=$&start
   reset
   tran 0.1n $&stop 0 0.1n
-  wrdata wake_$after.txt i(vsense) v(out) v(en)
+  wrdata wake_$after i(vsense) v(out) v(en)
   destroy all
 end
 .endc

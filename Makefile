@@ -20,6 +20,7 @@ build/xschem/%.spice: cells/%.sch
 
 channel: netlist
 	signoff sim $(CONFIG) channel --corner tt
+	@cat build/signoff/ariel.sim.channel/spec/channel/tt/post.log
 
 pulses: netlist
 	$(PYTHON) -m ariel.pulses

@@ -72,7 +72,7 @@ def pulse_starts(time, current, source):
         raise MeasureError(f"{source}: input pulse is negative (photodiode polarity swapped)")
     if current.max() <= 0:
         raise MeasureError(f"{source}: no input pulse")
-    active = current > 0.02 * current.max()
+    active = current > 0.002 * current.max()
     begins = np.nonzero(~active[:-1] & active[1:])[0]
     ends = np.nonzero(active[:-1] & ~active[1:])[0] + 1
     if active[0] or begins.size != ends.size or np.any(ends < begins):

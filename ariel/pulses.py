@@ -20,6 +20,13 @@ AMPLITUDES = ["6u", "9.5u", "15u", "24u", "38u", "60u"]
 CELLS = ["bias", "preamp", "postamp", "rc_lattice", "ac_couple", "tcomp", "acomp", "arm_gate", "wake_timer"]
 LEVELS = ["spice/detector.spice", "spice/ariel_channel.spice", "benches/channel_stimulus.inc"]
 STEP = 0.25e-9
+
+# the same simulator settings as the sign-off runs; without hsa behaviour some kit bins fail their checks
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set num_threads=1
+"""
 STOP = 700e-9
 
 
@@ -45,13 +52,13 @@ def recorded_hash(path=TARGET):
     raise ValueError(f"{path} names no netlist hash")
 
 
-def deck(work):
+def deck():
     pdk = os.environ["PDK_ROOT"]
     cells = "\n".join(f".include {path}" for path in netlist_files()[:len(CELLS)])
     runs = "\n".join(f"""alterparam amp1={amp}
 reset
 tran 0.1n {STOP * 1e9:g}n 0 0.1n
-wrdata {work}/post_{amp}.txt v(xdut.post_p) v(xdut.post_n)
+wrdata post_{amp} v(xdut.post_p) v(xdut.post_n)
 destroy all""" for amp in AMPLITUDES)
     return f"""typical post amplifier pulses
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -61,8 +68,8 @@ destroy all""" for amp in AMPLITUDES)
 .param vdd=1.8
 .temp 27
 .include {ROOT}/benches/channel_stimulus.inc
+.options reltol=1e-4
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.post_p) v(xdut.post_n)
@@ -94,8 +101,9 @@ def main():
     work = ROOT / "build" / "pulses"
     work.mkdir(parents=True, exist_ok=True)
     if "--reuse" not in sys.argv:
-        (work / "pulses.sp").write_text(deck(work))
-        result = subprocess.run(["ngspice", "-b", str(work / "pulses.sp")], capture_output=True, text=True)
+        (work / "pulses.sp").write_text(deck())
+        (work / ".spiceinit").write_text(SPICEINIT)
+        result = subprocess.run(["ngspice", "-b", "pulses.sp"], capture_output=True, text=True, cwd=work)
         (work / "pulses.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             print(f"ngspice failed, see {work / 'pulses.log'}", file=sys.stderr)
@@ -107,7 +115,7 @@ def main():
             "* sampled every 0.25 ns and thinned to within 20 uV\n",
             f"* netlists sha256 {netlist_hash()}\n"]
     for index, amp in enumerate(AMPLITUDES, start=1):
-        waves = read_waveforms(work / f"post_{amp}.txt", ["v(xdut.post_p)", "v(xdut.post_n)"])
+        waves = read_waveforms(work / f"post_{amp}", ["v(xdut.post_p)", "v(xdut.post_n)"])
         for side in ("p", "n"):
             value = np.interp(grid, waves["time"], waves[f"v(xdut.post_{side})"])
             keep = thin(grid, value)

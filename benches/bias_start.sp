@@ -1,11 +1,6 @@
 bias_start: bias start-up from en rising and from a supply ramp, with its real consumers
 
-* consumer stand-in for a comparator's bias input
-.subckt comparator_diode vdd ib
-xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-* bias with the preamp, postamp, lattice and coupling it feeds
+* bias with every block it feeds
 .subckt loaded_bias vdd pd ib_pre ib_post ib_tcomp ib_acomp vcm
 xbias vdd 0 pd bias_pre bias_post bias_tcomp bias_acomp vcm bias
 vpre ib_pre bias_pre 0
@@ -20,10 +15,10 @@ xpre vdd 0 inp inn prep pren ib_pre pd preamp
 xpost vdd 0 prep pren postp postn ib_post pd postamp
 xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm vdd 0 ac_couple
-ccmpp cmpp 0 30f
-ccmpn cmpn 0 30f
-xtcomp vdd ib_tcomp comparator_diode
-xacomp vdd ib_acomp comparator_diode
+xtcomp vdd 0 cmpp cmpn tim ib_tcomp pd tcomp
+xacomp vdd 0 cmpp cmpn vcm vcm arm ib_acomp pd acomp
+ctim tim 0 5f
+carm arm 0 5f
 .ends
 
 * en step at 1 us on a settled supply

@@ -25,7 +25,7 @@ alterparam clear1=0
 alterparam amp1=0
 reset
 tran 1n 2.5u 0 2n
-meas tran eq_release when v(xdut.eq)=0.9 fall=1
+meas tran eq_release when v(xdut.eq)=0.9 fall=1 > /dev/null
 let early = eq_release - 150n
 set early_time = $&early
 destroy all

@@ -11,8 +11,8 @@ alterparam amp1=0
 reset
 tran 1n 5u 0 5n
 let supply_power = -v(vdd_s) * i(vsupply)
-meas tran idle_a avg i(vsupply) from=1.5u to=2u
-meas tran active_w avg supply_power from=4.5u to=5u
+meas tran idle_a avg i(vsupply) from=1.5u to=2u > /dev/null
+meas tran active_w avg supply_power from=4.5u to=5u > /dev/null
 let power_down_ua = -idle_a * 1e6
 let active_mw = active_w * 1e3
 print power_down_ua active_mw

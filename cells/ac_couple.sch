@@ -39,37 +39,37 @@ C {devices/capa.sym} 1500 -400 0 0 {name=Cw2 m=1 value=5f}
 C {devices/lab_pin.sym} 1500 -430 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 1500 -370 0 0 {name=l14 lab=vss}
 T {wire to both comparators} 1540 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -180 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -210 0 0 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l16 lab=eq}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l17 lab=vcm}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l18 lab=vss}
-T {equalize outp to vcm} 240 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -180 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {equalize outp to vcm, lvt to stay on at 1.71 v and -40 c} 240 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -180 0 0 {name=M2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 -210 0 0 {name=l19 lab=vcm}
 C {devices/lab_pin.sym} 440 -180 0 0 {name=l20 lab=eqb}
 C {devices/lab_pin.sym} 480 -150 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 480 -180 0 0 {name=l22 lab=vdd}
-T {the pfet carries the switch at 1.1 v} 500 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -180 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {the pfet carries the switch at 1.1 v, l 0.35 is the lvt minimum} 500 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -180 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -210 0 0 {name=l23 lab=outn}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l24 lab=eq}
 C {devices/lab_pin.sym} 740 -150 0 0 {name=l25 lab=vcm}
 C {devices/lab_pin.sym} 740 -180 0 0 {name=l26 lab=vss}
 T {matches m1 so injection stays common mode} 760 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -180 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -180 0 0 {name=M4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -210 0 0 {name=l27 lab=vcm}
 C {devices/lab_pin.sym} 960 -180 0 0 {name=l28 lab=eqb}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l30 lab=vdd}
 T {matches m2} 1020 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -180 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -180 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -210 0 0 {name=l31 lab=inp}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l32 lab=eq}
 C {devices/lab_pin.sym} 1260 -150 0 0 {name=l33 lab=inn}
 C {devices/lab_pin.sym} 1260 -180 0 0 {name=l34 lab=vss}
 T {shorts the lattice outputs} 1280 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -180 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -180 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -210 0 0 {name=l35 lab=inn}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l36 lab=eqb}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l37 lab=inp}

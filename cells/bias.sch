@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1000 -730 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 960 -700 0 0 {name=l45 lab=pg}
 C {devices/lab_pin.sym} 1000 -670 0 0 {name=l46 lab=pg}
 C {devices/lab_pin.sym} 1000 -700 0 0 {name=l47 lab=vdd}
-T {lvt: pfet_01v8 leaves m2 in triode} 1020 -660 0 0 0.2 0.2 {}
+T {lvt, pfet_01v8 leaves m2 in triode} 1020 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -700 0 0 {name=M4 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -730 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 0 {name=l49 lab=pg}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l95 lab=ib_pre}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l96 lab=np}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l98 lab=vss}
-T {x2: holds within 5 % at -40 c} 240 -260 0 0 0.2 0.2 {}
+T {two units, holds within 5 % at -40 c} 240 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -300 0 0 {name=MAQ L=2 W=1.93 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 -330 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 440 -300 0 0 {name=l100 lab=pg}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 1260 -330 0 0 {name=l111 lab=ib_post}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l112 lab=nq}
 C {devices/lab_pin.sym} 1260 -270 0 0 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 1260 -300 0 0 {name=l114 lab=vss}
-T {x2: postamp load drops hold} 1280 -260 0 0 0.2 0.2 {}
+T {two units, postamp load drops hold} 1280 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MO3 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l115 lab=ib_tcomp}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l116 lab=nb}

@@ -101,6 +101,13 @@ def main():
           [pulse(PULSE_START, 6e-6), step(PULSE_START + 55e-9, low=VDD, high=0.0), step(PULSE_START + 10e-9),
            lattice(PULSE_START + 54e-9, 6e-6)])
 
+    # two pulses of unequal height in both orders, the faint one at 1/60 of the strong one
+    names = ["i(vsense)", "v(out)"]
+    for label, first, second in [("strong_first", 60e-6, 1.0e-6), ("faint_first", 1.0e-6, 60e-6)]:
+        current = pulse(PULSE_START, first)[:-1] + pulse(PULSE_START + 300e-9, second)[1:]
+        write(CASES / "two_pulses" / f"{label}.txt", names,
+              [current, step(PULSE_START + 55e-9)], end=PULSE_START + 600e-9)
+
     good = (CASES / "channel_faint_slow" / "timed_6u.txt").read_text().splitlines(keepends=True)
     garbled = good[:40] + [good[40].replace("e-", "x-", 1)] + good[41:]
     (CASES / "garbled" / "timed_6u.txt").parent.mkdir(parents=True, exist_ok=True)

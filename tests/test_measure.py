@@ -118,6 +118,13 @@ def test_short_row_fails(tmp_path):
         measure.shot(path, VDD)
 
 
+@pytest.mark.parametrize("label", ["strong_first", "faint_first"])
+def test_each_pulse_starts_at_half_its_own_peak(label):
+    starts, edges = measure.pulses(CASES / "two_pulses" / f"{label}.txt", VDD)
+    assert starts == pytest.approx([100e-9, 400e-9], abs=1e-13)
+    assert edges == pytest.approx([155e-9], abs=1e-13)
+
+
 def test_crossings_direction():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 2.0, 0.0, 2.0])

@@ -25,7 +25,7 @@ channel: netlist
 pulses: netlist
 	$(PYTHON) -m ariel.pulses
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

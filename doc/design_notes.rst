@@ -111,7 +111,8 @@ B too small for the offset range
    1 to 3 mV range. A third stage with L = 0.3 um raised B to about 1.1.
 
 Arming comparator offset against the faint pulse (open)
-   In the detector mismatch run, 5 of 30 samples gave no edge on the 6 uA shot. That shot's first lobe
+   In the detector mismatch run, 5 of 30 samples (8 of 30 after the tolerance change below) gave no edge
+   on the 6 uA shot. That shot's first lobe
    reaches about 36 mV at the comparator inputs against a 22.7 mV arming threshold, and the arming
    comparator's input pairs (4/0.5 um) and diode loads (3/0.15 um) leave an offset sigma of several mV.
    Attempt 1 enlarged the input pairs to 16/1 um and the loads to 12/0.5 um (cross-coupled pair 7.2/0.5 um).

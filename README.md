@@ -25,9 +25,44 @@ The design follows the high/lowpass timing discriminator with offset walk compen
 ## Results
 
 Every figure below comes from the schematic (transistor-level netlists from xschem, with estimated wire
-loads, no extracted layout), from the sign-off run named in the table's caption.
+loads, no extracted layout). The whole channel, with every analog block on transistors and the logic
+from the PDK's standard cells, times every shot at every corner.
 
-RESULTS_TABLE
+Figures of the CI run of commit 8c75327 on 2026-12-19 (`signoff run signoff/ariel.toml`, verdict
+SIGNOFF OPEN), schematic at tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff,
+1.89 V, 85 C, res and cap low):
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| correct shots of seven | 7 | 7 | 7 | 7 |
+| walk over 6 to 60 uA (ps) | at most 200 (50 at tt, stretch) | 13.2 | 39.9 | 19.6 |
+| walk across 30 mismatch samples (ps) | at most 1000 | 8 of 30 samples miss the 6 uA edge | | |
+| wake-up (us) | at most 2 | 0.80 | 1.00 | 0.80 |
+| active power (mW) | at most 11 | 7.98 | | |
+| power-down current (uA) | at most 5 | 0.004 | 0.0003 | 0.87 |
+| preamplifier bandwidth (MHz) | at least 10 | 18.0 | 13.8 | 24.5 |
+| transimpedance (kOhm) | 9.5 to 10.5 | 9.99 | | |
+| differential phase margin (deg) | at least 50 | 80.6 | 96.8 | 69.5 |
+| common-mode phase margin (deg) | at least 50 | 71.2 | 86.4 | 58.6 |
+| input-referred noise (pA/rtHz) | at most 3 | 8.36 | 7.97 | 8.78 |
+| post amplifier gain at 5 MHz | 1.1 to 1.3 | 1.195 | 1.244 | 1.168 |
+| post amplifier linearity at 1.71 V, -40 C (%) | at most 2 | 0.33 | 1.12 | 1.17 |
+| bias start-up (us) | at most 1 | 0.51 | 0.63 | 0.41 |
+
+The project's own rows from the same run:
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| lattice crossing walk, no comparator (ps) | at most 40 | 7.2 | 79.3 | 16.5 |
+| preamplifier headroom (mV) | at least 50 | 121.6 | 99.3 | 90.3 |
+| post amplifier headroom over the swing (mV) | at least 25 | 44.1 | 37.9 | 44.1 |
+| comparator offset U_off (mV) | 1 to 3 | 1.57 | 1.47 | 1.73 |
+| comparator output reversals | 0 | 0 | 0 | 0 |
+| false edges in the hazard cases | 0 | 0 | 0 | 0 |
+| edges from a 75 uA overload | 1 | 1 | 1 | 1 |
+| delay shift of 6 uA after a cleared 60 uA shot (ps) | at most 200 | 0.05 | 0.48 | 0.004 |
+
+The comparator's fitted delay constant B is 1.15 ns*sqrt(mV/ns) at typical, with t_dmin = 1.13 ns.
 
 Rows not met yet, and parts not built yet, are listed with their figures in `signoff/pending`, which CI
 prints.
@@ -37,12 +72,13 @@ prints.
 The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the
 sign-off command installed on the design machines. `signoff run` judges every row of the specification,
 and only a last line of `SIGNOFF PASS` is signed off. Python 3.11 with the packages in `requirements.txt`
-runs the measurement code and the tests.
+runs the measurement code and the tests. On a fresh machine, install them with
+`python3 -m pip install -r requirements.txt`, then:
 
 | command | what it does |
 | --- | --- |
 | `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay and the walk |
-| `make test` | runs the pytest suite (the test command of CI) |
+| `make test` | netlists every cell and runs the pytest suite (the test command of CI) |
 | `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/` |
 | `make signoff` | runs `signoff run signoff/ariel.toml`, every bench at every corner |
 
@@ -82,8 +118,8 @@ The CPU times are user seconds of one `signoff sim` run at typical on this proje
 | `detector_mc` | detector replaying the typical post amplifier pulses, one mismatch sample | 47.1 (30 samples at tt) |
 
 The benches add up to about 440 CPU seconds a corner, and the mismatch run to about 1,410, so a whole
-sign-off run takes about 46 CPU minutes, which `signoff run` spreads over the machine's cores (454 s of
-wall time on 8 cores for the run of 2026-12-19).
+sign-off run takes about 46 CPU minutes, which `signoff run` spreads over the machine's cores. The CI
+run of commit 8c75327 took 7.0 minutes on 8 cores, 416 s of it in the sign-off benches.
 
 ## Files
 

@@ -187,7 +187,7 @@ def wake_up(settled_delay, shots):
 
 
 def wake(folder, vdd):
-    """wake_up_us from wake_*.txt records and a settled.txt reference."""
+    """wake_up_us from wake_* records and a settled.txt reference."""
     folder = Path(folder)
     start, _, edges, _ = shot(folder / "settled.txt", vdd)
     if len(edges) != 1:
@@ -200,18 +200,20 @@ def wake(folder, vdd):
     shots = []
     for path in records:
         waves = read_waveforms(path, ["i(vsense)", "v(out)", "v(en)"])
-        rises = crossings(waves["time"], waves["v(en)"], vdd / 2, rising=True)
+        time, out = waves["time"], waves["v(out)"]
+        rises = crossings(time, waves["v(en)"], vdd / 2, rising=True)
         if len(rises) != 1:
             raise MeasureError(f"{path}: {len(rises)} enable edges, expected one")
-        try:
-            start, _, edges, _ = shot(path, vdd)
-        except MeasureError as error:
-            if "output is high" not in str(error):
-                raise
-            start, _ = pulse_start(waves["time"], waves["i(vsense)"], path)
-            edges = None
+        start, _ = pulse_start(time, waves["i(vsense)"], path)
+
+        # an output already high at the pulse was set before the channel was awake, so the shot is not timed
+        delay = None
+        if np.interp(start, time, out) > vdd / 2:
             print(f"{path.name}: output rose before the pulse")
-        delay = edges[0] - start if edges is not None and len(edges) == 1 else None
+        else:
+            edges = output_edges(time, out, vdd, start, path)
+            if len(edges) == 1:
+                delay = edges[0] - start
         print(f"{path.name}: pulse {(start - rises[0]) * 1e6:.3f} us after enable, "
               + ("not timed" if delay is None else f"delay {delay * 1e9:.4f} ns"))
         shots.append((start - rises[0], delay))

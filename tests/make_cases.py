@@ -70,7 +70,8 @@ def channel_set(folder, delays):
 
 
 def wake_set(folder, shots, settled=55.2):
-    """shots: (pulse time after enable in us, delay in ns or None for no edge)."""
+    """shots: (pulse time after enable in us, delay in ns or None for no edge); a negative delay is an
+    output that rises before the pulse."""
     names = ["i(vsense)", "v(out)", "v(en)"]
     write(folder / "settled.txt", names,
           [pulse(PULSE_START, 20e-6), step(PULSE_START + settled * 1e-9), step(1e-9)])
@@ -89,6 +90,9 @@ def main():
     # a late miss after an early hit: wake-up is the first shot after the last miss
     wake_set(CASES / "wake_late_miss", [(0.4, None), (0.6, 55.2), (0.8, 55.9), (1.0, 55.25), (1.2, 55.15)])
     wake_set(CASES / "wake_early_hit", [(0.4, None), (0.6, None), (0.8, 55.28), (1.0, 55.2), (1.2, 55.2)])
+
+    # an output set before the pulse, at a shot whose timing would otherwise be good
+    wake_set(CASES / "wake_early_edge", [(0.4, None), (0.6, 55.2), (0.8, -20.0), (1.0, 55.2), (1.2, 55.2)])
 
     names = ["i(vsense)", "v(out)", "v(armed)", "lattice"]
     write(CASES / "truncated" / "timed_6u.txt", names,

@@ -71,6 +71,10 @@ def test_wake_up_with_early_hit():
     assert measure.wake(CASES / "wake_early_hit", VDD)["wake_up_us"] == pytest.approx(0.8, abs=1e-6)
 
 
+def test_output_set_before_the_pulse_is_not_timed():
+    assert measure.wake(CASES / "wake_early_edge", VDD)["wake_up_us"] == pytest.approx(1.0, abs=1e-6)
+
+
 def test_wake_up_order_does_not_matter():
     shots = [(1.0e-6, 55.2e-9), (0.4e-6, None), (0.8e-6, 56.0e-9), (0.6e-6, 55.2e-9), (1.2e-6, 55.2e-9)]
     assert measure.wake_up(55.2e-9, shots) == pytest.approx(1.0e-6)

@@ -8,7 +8,7 @@ every amplitude. A continuous-time comparator fires at that crossing, and a smal
 stage, made from the comparator's own bias current, makes faint pulses cross earlier so that the
 comparator's slope-dependent delay cancels. An arming comparator against a pin-set threshold lets the
 edge through only for pulses above the threshold and only within about 150 ns of arming. The channel
-sleeps with `en` low and wakes within a microsecond.
+sleeps with `en` low and is ready to time a pulse 0.8 to 1.0 us after `en` rises.
 
 ```
           +--------+   +---------+   +-----------+   +-----------+   +-------+   +----------+

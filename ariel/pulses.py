@@ -8,6 +8,7 @@ import hashlib
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ AMPLITUDES = ["6u", "9.5u", "15u", "24u", "38u", "60u"]
 CELLS = ["bias", "preamp", "postamp", "rc_lattice", "ac_couple", "tcomp", "acomp", "arm_gate", "wake_timer"]
 LEVELS = ["spice/detector.spice", "spice/ariel_channel.spice", "benches/channel_stimulus.inc"]
 STEP = 0.25e-9
+STOP = 700e-9
 
 # the same simulator settings as the sign-off runs; without hsa behaviour some kit bins fail their checks
 SPICEINIT = """set ngbehavior=hsa
@@ -27,7 +29,6 @@ set ng_nomodcheck
 set norefvalue
 set num_threads=1
 """
-STOP = 700e-9
 
 
 def netlist_files(root=ROOT):
@@ -52,6 +53,12 @@ def recorded_hash(path=TARGET):
     raise ValueError(f"{path} names no netlist hash")
 
 
+def spice_options():
+    """The options line of the sign-off configuration, so that the pulses see the same tolerances."""
+    with open(ROOT / "signoff" / "ariel.toml", "rb") as config:
+        return tomllib.load(config)["spice"]["options"]
+
+
 def deck():
     pdk = os.environ["PDK_ROOT"]
     cells = "\n".join(f".include {path}" for path in netlist_files()[:len(CELLS)])
@@ -68,7 +75,7 @@ destroy all""" for amp in AMPLITUDES)
 .param vdd=1.8
 .temp 27
 .include {ROOT}/benches/channel_stimulus.inc
-.options reltol=1e-4
+.options {spice_options()}
 .control
 set wr_singlescale
 set wr_vecnames

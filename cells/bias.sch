@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 180 -700 0 0 {name=l34 lab=nb}
 C {devices/lab_pin.sym} 220 -670 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l36 lab=vss}
 T {unit, l = 2 for matching} 240 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -700 0 0 {name=M2 L=2 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -700 0 0 {name=M2 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -730 0 0 {name=l37 lab=pg}
 C {devices/lab_pin.sym} 440 -700 0 0 {name=l38 lab=nb}
 C {devices/lab_pin.sym} 480 -670 0 0 {name=l39 lab=rs}
 C {devices/lab_pin.sym} 480 -700 0 0 {name=l40 lab=vss}
-T {k = 4} 500 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -700 0 0 {name=R1 W=1 L=26.5 model=res_high_po spiceprefix=X mult=1}
+T {k = 4, four fingers of the unit} 500 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 -700 0 0 {name=R1 W=1.41 L=37.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -730 0 0 {name=l41 lab=rs}
 C {devices/lab_pin.sym} 720 -670 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 700 -700 0 0 {name=l43 lab=vss}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 2040 -530 0 0 {name=l91 lab=np}
 C {devices/lab_pin.sym} 2000 -500 0 0 {name=l92 lab=np}
 C {devices/lab_pin.sym} 2040 -470 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2040 -500 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MO1 L=2 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MO1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l95 lab=ib_pre}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l96 lab=np}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l97 lab=vss}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1000 -330 0 0 {name=l107 lab=nq}
 C {devices/lab_pin.sym} 960 -300 0 0 {name=l108 lab=nq}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1000 -300 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -300 0 0 {name=MO2 L=2 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -300 0 0 {name=MO2 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -330 0 0 {name=l111 lab=ib_post}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l112 lab=nq}
 C {devices/lab_pin.sym} 1260 -270 0 0 {name=l113 lab=vss}
@@ -198,12 +198,12 @@ C {devices/lab_pin.sym} 2000 -300 0 0 {name=l124 lab=pd}
 C {devices/lab_pin.sym} 2040 -270 0 0 {name=l125 lab=vt}
 C {devices/lab_pin.sym} 2040 -300 0 0 {name=l126 lab=vdd}
 T {cuts the divider in pd} 2060 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RV1 W=1 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RV1 W=0.69 L=48.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l127 lab=vt}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l128 lab=vcm}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l129 lab=vss}
 T {23 kohm} 240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 -100 0 0 {name=RV2 W=1 L=115 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 -100 0 0 {name=RV2 W=0.69 L=79.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 -130 0 0 {name=l130 lab=vcm}
 C {devices/lab_pin.sym} 460 -70 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 440 -100 0 0 {name=l132 lab=vss}

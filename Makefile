@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist channel pulses test signoff clean
+.PHONY: all netlist deps channel pulses test signoff clean
 
 all: netlist
 
@@ -18,17 +18,25 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice -l build/xschem/$*.log $< || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-channel: netlist
+# the measurement and the tests import these packages
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+channel: netlist deps
 	signoff sim $(CONFIG) channel --corner tt
 	@cat build/signoff/ariel.sim.channel/spec/channel/tt/post.log
 
-pulses: netlist
+pulses: netlist deps
 	$(PYTHON) -m ariel.pulses
 
-test: netlist
+test: netlist deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist deps
 	signoff run $(CONFIG)
 
 clean:

@@ -221,16 +221,22 @@ def wake(folder, vdd):
 
 
 def hazards(folder, vdd):
-    """false_edges over the hazard records, overload_edges and memory_shift_ps."""
+    """false_edges over the hazard records, overload_edges, overload_shift_ps and memory_shift_ps."""
     folder = Path(folder)
-    expected = {"clear_late": 0, "early_pulse": 0, "tail_arm": 1}
+    expected = {"clear_late": 0, "early_pulse": 0, "tail_arm": 1, "en_fall": 0}
     false_edges = 0
     for name, count in expected.items():
         _, edges = pulses(folder / f"{name}.txt", vdd)
         false_edges += abs(len(edges) - count)
         print(f"{name}: {len(edges)} edge(s), expected {count}")
 
-    _, _, overload, _ = shot(folder / "overload.txt", vdd)
+    strong_start, _, strong, _ = shot(folder / "strong.txt", vdd)
+    overload_start, _, overload, _ = shot(folder / "overload.txt", vdd)
+    figures = {"false_edges": false_edges, "overload_edges": len(overload)}
+    if len(strong) == 1 and len(overload) == 1:
+        figures["overload_shift_ps"] = abs((overload[0] - overload_start) - (strong[0] - strong_start)) * 1e12
+    else:
+        print(f"overload_shift_ps not computed: {len(strong)} edge(s) at 60 uA, {len(overload)} at 75 uA")
 
     fresh_start, _, fresh_edges, _ = shot(folder / "fresh.txt", vdd)
     starts, edges = pulses(folder / "after_clear.txt", vdd)
@@ -238,7 +244,52 @@ def hazards(folder, vdd):
     if len(fresh_edges) != 1 or len(late) != 1:
         raise MeasureError(f"{folder}: the faint shot after clear or its fresh twin gave no single edge")
     shift = (late[0] - starts[-1]) - (fresh_edges[0] - fresh_start)
-    return {"false_edges": false_edges, "overload_edges": len(overload), "memory_shift_ps": abs(shift) * 1e12}
+    figures["memory_shift_ps"] = abs(shift) * 1e12
+    return figures
+
+
+def ambient(folder, vdd):
+    """shift_ps, walk_ps and wake_shift_ps of shots with a dc photodiode current.
+
+    Each ambient_* record holds one shot with the dc current in its own column. The shift is the largest
+    change of a shot's delay from the same amplitude without dc current; the walk is half the spread of
+    every delay; the wake shift compares a shot soon after enable with a settled one, both with dc current.
+    """
+    folder = Path(folder)
+    records = sorted(folder.glob("ambient_*"))
+    if not records:
+        raise MeasureError(f"{folder}: no ambient shot records")
+    delays = {}
+    for path in records:
+        start, peak, edges, waves = shot(path, vdd, ["i(vambient)"])
+        dc = float(np.median(waves["i(vambient)"]))
+        if len(edges) != 1:
+            raise MeasureError(f"{path}: {len(edges)} edges, expected one")
+        key = (round(peak * 1e7), round(dc * 1e8))
+        if key in delays:
+            raise MeasureError(f"{path}: a second shot of {peak * 1e6:.2f} uA at {dc * 1e6:.2f} uA dc")
+        delays[key] = edges[0] - start
+        print(f"{path.name}: {peak * 1e6:6.2f} uA on {dc * 1e6:4.2f} uA dc, delay {delays[key] * 1e9:.4f} ns")
+
+    references = {amp: delay for (amp, dc), delay in delays.items() if dc == 0}
+    shifted = [(amp, delay) for (amp, dc), delay in delays.items() if dc != 0]
+    if not shifted:
+        raise MeasureError(f"{folder}: no shot with dc current")
+    missing = sorted({amp for amp, _ in shifted} - set(references))
+    if missing:
+        raise MeasureError(f"{folder}: no shot without dc current at {missing[0] / 10:g} uA")
+    shift = max(abs(delay - references[amp]) for amp, delay in shifted)
+    figures = {"shift_ps": shift * 1e12, "walk_ps": walk(list(delays.values())) * 1e12}
+
+    settled_start, _, settled, _ = shot(folder / "settled.txt", vdd)
+    awake = folder / "awake.txt"
+    waves = read_waveforms(awake, ["i(vsense)", "v(out)", "v(en)"])
+    start, _ = pulse_start(waves["time"], waves["i(vsense)"], awake)
+    edges = output_edges(waves["time"], waves["v(out)"], vdd, start, awake)
+    if len(settled) != 1 or len(edges) != 1:
+        raise MeasureError(f"{folder}: the wake shot or its settled twin gave no single edge")
+    figures["wake_shift_ps"] = abs((edges[0] - start) - (settled[0] - settled_start)) * 1e12
+    return figures
 
 
 def pulses(path, vdd):
@@ -264,7 +315,7 @@ def detector(folder, vdd):
     return {"walk_ps": walk(delays) * 1e12}
 
 
-BENCHES = {"channel": channel, "wake": wake, "hazards": hazards, "detector": detector}
+BENCHES = {"channel": channel, "wake": wake, "hazards": hazards, "detector": detector, "ambient": ambient}
 
 
 def main(argv):

@@ -14,7 +14,7 @@ cpadn inn 0 1p
 xpre vdd 0 inp inn prep pren ib_pre pd preamp
 xpost vdd 0 prep pren postp postn ib_post pd postamp
 xlattice postp postn latp latn 0 rc_lattice
-xcouple vdd 0 latp latn cmpp cmpn vcm vdd 0 ac_couple
+xcouple vdd 0 latp latn cmpp cmpn vcm vdd 0 postp postn ac_couple
 xtcomp vdd 0 cmpp cmpn tim ib_tcomp pd tcomp
 xacomp vdd 0 cmpp cmpn vcm vcm arm ib_acomp pd acomp
 ctim tim 0 5f
@@ -38,35 +38,52 @@ xramp vdd_ramp pd_ramp pre_ramp post_ramp tcomp_ramp acomp_ramp vcm_ramp loaded_
 
 .control
 save v.xstep.vpre#branch v.xstep.vpost#branch v.xstep.vtcomp#branch v.xstep.vacomp#branch vcm_en
-save v.xramp.vpre#branch v.xramp.vpost#branch v.xramp.vtcomp#branch v.xramp.vacomp#branch vcm_ramp
+save v.xramp.vpre#branch v.xramp.vpost#branch v.xramp.vtcomp#branch v.xramp.vacomp#branch vcm_ramp vdd_en
 tran 5n 6u
 
-* every output must stay within 5 % of its value at 6 us
+* every output must settle within 5 % of its value at 6 us, and that value must lie in its window:
+* 5 to 20 uA for the currents, 0.58 to 0.64 vdd for vcm
+let supply = v(vdd_en)[length(v(vdd_en)) - 1]
 let settle = 0
-foreach wave v.xstep.vpre#branch v.xstep.vpost#branch v.xstep.vtcomp#branch v.xstep.vacomp#branch vcm_en
-  let final = {$wave}[length({$wave}) - 1]
-  let error = abs({$wave} / final - 1)
-  let t_settle = 1
-  meas tran t_settle when error=0.05 cross=last > /dev/null
-  let late = t_settle - 1u
-  echo $wave settles $&late s after en
-  if late > settle
-    let settle = late
+let outside = 0
+foreach start 1u 2.4u
+  if $start = 1u
+    set waves = ( v.xstep.vpre#branch v.xstep.vpost#branch v.xstep.vtcomp#branch v.xstep.vacomp#branch vcm_en )
+  else
+    set waves = ( v.xramp.vpre#branch v.xramp.vpost#branch v.xramp.vtcomp#branch v.xramp.vacomp#branch vcm_ramp )
   end
-end
-foreach wave v.xramp.vpre#branch v.xramp.vpost#branch v.xramp.vtcomp#branch v.xramp.vacomp#branch vcm_ramp
-  let final = {$wave}[length({$wave}) - 1]
-  let error = abs({$wave} / final - 1)
-  let t_settle = 1
-  meas tran t_settle when error=0.05 cross=last > /dev/null
-  let late = t_settle - 2.4u
-  echo $wave settles $&late s after the supply reaches 95 %
-  if late > settle
-    let settle = late
+  let index = 0
+  foreach wave $waves
+    let final = {$wave}[length({$wave}) - 1]
+    let error = abs({$wave} / final - 1)
+    let t_settle = 1
+    meas tran t_settle when error=0.05 cross=last > /dev/null
+    let late = t_settle - $start
+    let low = 5e-6
+    let high = 20e-6
+    if index = 4
+      let low = 0.58 * supply
+      let high = 0.64 * supply
+    end
+    if final < low | final > high
+      echo $wave ends at $&final, outside $&low to $&high
+      let outside = outside + 1
+    else
+      echo $wave ends at $&final and settles $&late s after its start
+    end
+    if late > settle
+      let settle = late
+    end
+    let index = index + 1
   end
 end
 
-let startup_us = 1e6 * settle
-echo "startup_us = $&startup_us"
+* a bias that never starts reads near zero before and after, so its settling time alone means nothing
+if outside = 0
+  let startup_us = 1e6 * settle
+  echo "startup_us = $&startup_us"
+else
+  echo startup_us is not given, because outputs end outside their windows
+end
 .endc
 .end

@@ -8,7 +8,7 @@ vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.5
 ven en_s 0 {vdd}
 ren en_s en 1k
-vclear clear_s 0 pwl(0 0 20n 0 22n {vdd} 220n {vdd} 222n 0)
+vclear clear_s 0 pwl(0 0 10n 0 12n {vdd} 110n {vdd} 112n 0)
 rclear clear_s clear 1k
 ethr thr_ref 0 vcm 0 1
 vthr_offset thr_o thr_ref 20m
@@ -25,7 +25,7 @@ rpost_p post_p_s post_p 100
 rpost_n post_n_s post_n 100
 
 * the input current's shape, for the delay reference: the photodiode pulse of every recording
-ipd 0 pd_p pwl(0 0 399n 0 401n 1u 439n 1u 441n 0)
+ipd 0 pd_p pwl(0 0 319n 0 321n 1u 359n 1u 361n 0)
 vsense pd_p 0 0
 
 xbias vdd 0 pd ib_pre ib_post ib_tcomp ib_acomp vcm bias
@@ -39,7 +39,7 @@ save i(vsense) v(out)
 foreach index 1 2 3 4 5 6
   alterparam shot=$index
   reset
-  tran 0.1n 700n 0 0.1n
+  tran 0.1n 640n 0 0.5n
   wrdata timed_$index i(vsense) v(out)
   destroy all
 end

@@ -20,7 +20,7 @@ rn driven inn 300
 
 xpost vdd 0 inp inn outp outn ib_post pd postamp
 xlattice outp outn latp latn 0 rc_lattice
-xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb ac_couple
+xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb outp outn ac_couple
 ccmpp cmpp 0 30f
 ccmpn cmpn 0 30f
 

@@ -42,9 +42,11 @@ C {sky130_stdcells/inv_1.sym} 950 -350 0 0 {name=x_ready VGND=vss VNB=vss VPB=vd
 C {devices/lab_pin.sym} 910 -350 0 0 {name=l17 lab=ramp}
 C {devices/lab_pin.sym} 990 -350 0 1 {name=l18 lab=waking}
 T {threshold near vdd/2} 890 -300 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1150 -350 0 0 {name=x_eqb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1090 -370 0 0 {name=l19 lab=clear}
-C {devices/lab_pin.sym} 1090 -330 0 0 {name=l20 lab=waking}
+C {sky130_stdcells/nor3_1.sym} 1150 -350 0 0 {name=x_eqb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1090 -390 0 0 {name=l19 lab=clear}
+C {devices/lab_pin.sym} 1090 -350 0 0 {name=l20 lab=waking}
+C {devices/lab_pin.sym} 1090 -310 0 0 {name=l28 lab=pd}
+T {pd raises eq within three gates of en falling, so the flops are reset before tcomp parks tim high} 1090 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1210 -350 0 1 {name=l21 lab=eqb}
 C {sky130_stdcells/inv_2.sym} 1350 -350 0 0 {name=x_eq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1310 -350 0 0 {name=l22 lab=eqb}

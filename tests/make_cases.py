@@ -83,6 +83,39 @@ def wake_set(folder, shots, settled=55.2):
               [pulse(start, 20e-6), out, step(enable)], end=start + 300e-9)
 
 
+def ambient_set(folder, delays, settled, awake):
+    """delays: ((amplitude, dc current), delay in ns) in record order; settled and awake are the 20 uA
+    shots on 5 uA, in ns."""
+    names = ["i(vsense)", "v(out)", "i(vambient)"]
+    for index, ((amp, dc), delay) in enumerate(delays):
+        write(folder / f"ambient_{index}", names,
+              [pulse(PULSE_START, amp), step(PULSE_START + delay * 1e-9), [(0.0, dc), (1e-6, dc)]])
+    names = ["i(vsense)", "v(out)", "v(en)"]
+    write(folder / "settled.txt", names,
+          [pulse(PULSE_START, 20e-6), step(PULSE_START + settled * 1e-9), step(1e-9)])
+    enable = 50e-9
+    start = enable + 1.2e-6
+    write(folder / "awake.txt", names, [pulse(start, 20e-6), step(start + awake * 1e-9), step(enable)],
+          end=start + 300e-9)
+
+
+def hazard_set(folder, en_fall_edge, strong, overload):
+    """The hazard records with one false edge or none where en falls, and the 60 and 75 uA delays in ns."""
+    names = ["i(vsense)", "v(out)"]
+    quiet = step(590e-9, high=0.0)
+    write(folder / "clear_late.txt", names, [pulse(PULSE_START, 60e-6), quiet])
+    write(folder / "early_pulse.txt", names, [pulse(PULSE_START, 60e-6), quiet])
+    current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 1.5e-6)[1:]
+    write(folder / "tail_arm.txt", names, [current, step(PULSE_START + 55e-9)], end=PULSE_START + 600e-9)
+    write(folder / "en_fall.txt", names,
+          [pulse(PULSE_START, 60e-6), step(PULSE_START + 23e-9) if en_fall_edge else quiet])
+    write(folder / "strong.txt", names, [pulse(PULSE_START, 60e-6), step(PULSE_START + strong * 1e-9)])
+    write(folder / "overload.txt", names, [pulse(PULSE_START, 75e-6), step(PULSE_START + overload * 1e-9)])
+    write(folder / "fresh.txt", names, [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.2e-9)])
+    current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 6e-6)[1:]
+    write(folder / "after_clear.txt", names, [current, step(PULSE_START + 355.25e-9)], end=PULSE_START + 600e-9)
+
+
 def main():
     channel_set(CASES / "channel_faint_slow", DELAYS_FAINT_SLOW)
     channel_set(CASES / "channel_strong_slow", DELAYS_STRONG_SLOW)
@@ -111,6 +144,17 @@ def main():
         current = pulse(PULSE_START, first)[:-1] + pulse(PULSE_START + 300e-9, second)[1:]
         write(CASES / "two_pulses" / f"{label}.txt", names,
               [current, step(PULSE_START + 55e-9)], end=PULSE_START + 600e-9)
+
+    # dc current moving the faint shot most in one set and the strong shot most in the other
+    ambient_set(CASES / "ambient_faint_moves",
+                [((6e-6, 0.0), 55.20), ((60e-6, 0.0), 55.00), ((6e-6, 2.5e-6), 55.25), ((60e-6, 2.5e-6), 55.02),
+                 ((6e-6, 5e-6), 55.28), ((60e-6, 5e-6), 54.96)], settled=55.10, awake=55.16)
+    ambient_set(CASES / "ambient_strong_moves",
+                [((60e-6, 5e-6), 55.09), ((6e-6, 5e-6), 55.18), ((60e-6, 2.5e-6), 55.05), ((6e-6, 2.5e-6), 55.19),
+                 ((60e-6, 0.0), 55.00), ((6e-6, 0.0), 55.20)], settled=55.10, awake=55.04)
+
+    hazard_set(CASES / "hazards_clean", en_fall_edge=False, strong=55.00, overload=55.12)
+    hazard_set(CASES / "hazards_en_fall", en_fall_edge=True, strong=55.12, overload=55.00)
 
     good = (CASES / "channel_faint_slow" / "timed_6u.txt").read_text().splitlines(keepends=True)
     garbled = good[:40] + [good[40].replace("e-", "x-", 1)] + good[41:]

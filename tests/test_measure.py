@@ -14,8 +14,9 @@ VDD = 1.8
 
 def test_cases_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(Path(__file__).parent / "make_cases.py"), str(tmp_path)], check=True)
-    made = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
-    kept = sorted(path.relative_to(CASES) for path in CASES.rglob("*.txt"))
+    made = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
+    kept = sorted(path.relative_to(CASES) for path in CASES.rglob("*")
+                  if path.is_file() and path.name != "detector_pulses.spice")
     assert made == kept
     for name in made:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
@@ -151,3 +152,47 @@ def test_command_line_fails_on_a_missing_record(tmp_path):
                             cwd=Path(__file__).parent.parent)
     assert result.returncode == 1
     assert "=" not in result.stdout
+
+
+def test_ambient_shift_walk_and_wake_when_the_faint_shot_moves():
+    figures = measure.ambient(CASES / "ambient_faint_moves", VDD)
+    # 6 uA moves 80 ps at 5 uA dc; delays span 54.96 to 55.28 ns; wake shot 60 ps late
+    assert figures["shift_ps"] == pytest.approx(80.0, abs=0.5)
+    assert figures["walk_ps"] == pytest.approx(160.0, abs=0.5)
+    assert figures["wake_shift_ps"] == pytest.approx(60.0, abs=0.5)
+
+
+def test_ambient_shift_walk_and_wake_when_the_strong_shot_moves():
+    figures = measure.ambient(CASES / "ambient_strong_moves", VDD)
+    # 60 uA moves 90 ps at 5 uA dc, recorded in reverse order; wake shot 60 ps early
+    assert figures["shift_ps"] == pytest.approx(90.0, abs=0.5)
+    assert figures["walk_ps"] == pytest.approx(100.0, abs=0.5)
+    assert figures["wake_shift_ps"] == pytest.approx(60.0, abs=0.5)
+
+
+def test_ambient_without_a_dark_reference_fails(tmp_path):
+    folder = tmp_path / "ambient"
+    shutil.copytree(CASES / "ambient_faint_moves", folder)
+    (folder / "ambient_1").unlink()
+    with pytest.raises(measure.MeasureError, match="no shot without dc current at 60"):
+        measure.ambient(folder, VDD)
+
+
+def test_ambient_without_records_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no ambient shot records"):
+        measure.ambient(tmp_path, VDD)
+
+
+def test_hazards_clean_and_overload_shift():
+    figures = measure.hazards(CASES / "hazards_clean", VDD)
+    assert figures["false_edges"] == 0
+    assert figures["overload_edges"] == 1
+    assert figures["overload_shift_ps"] == pytest.approx(120.0, abs=0.5)
+    assert figures["memory_shift_ps"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_hazards_edge_after_en_falls_is_false():
+    figures = measure.hazards(CASES / "hazards_en_fall", VDD)
+    assert figures["false_edges"] == 1
+    # overload earlier than the 60 uA shot this time
+    assert figures["overload_shift_ps"] == pytest.approx(120.0, abs=0.5)

@@ -71,25 +71,25 @@ C {devices/lab_pin.sym} 960 -180 0 0 {name=l28 lab=eqb}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l30 lab=vdd}
 T {matches m2} 1020 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -180 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -180 0 0 {name=M5 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -210 0 0 {name=l31 lab=inp}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l32 lab=eq}
 C {devices/lab_pin.sym} 1260 -150 0 0 {name=l33 lab=srcn}
 C {devices/lab_pin.sym} 1260 -180 0 0 {name=l34 lab=vss}
 T {bypasses the lattice resistor to srcn, so the coupling charges to the lattice dc} 1280 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -180 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -180 0 0 {name=M6 L=0.35 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -210 0 0 {name=l35 lab=srcn}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l36 lab=eqb}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l37 lab=inp}
 C {devices/lab_pin.sym} 1520 -180 0 0 {name=l38 lab=vdd}
-T {settles the lattice side in tens of ns rather than the 240 ns of its resistor} 1540 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -180 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {16 um, so the lattice side settles within a 100 ns clear at slow rather than with the 240 ns of its resistor} 1540 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -180 0 0 {name=M7 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -210 0 0 {name=l43 lab=inn}
 C {devices/lab_pin.sym} 1740 -180 0 0 {name=l44 lab=eq}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l45 lab=srcp}
 C {devices/lab_pin.sym} 1780 -180 0 0 {name=l46 lab=vss}
 T {matches m5 on the other side} 1800 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -180 0 0 {name=M8 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -180 0 0 {name=M8 L=0.35 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -210 0 0 {name=l47 lab=srcp}
 C {devices/lab_pin.sym} 2000 -180 0 0 {name=l48 lab=eqb}
 C {devices/lab_pin.sym} 2040 -150 0 0 {name=l49 lab=inn}

@@ -11,7 +11,7 @@ vacomp ib_acomp bias_acomp 0
 cdiode inp inn 2p
 cpadp inp 0 1p
 cpadn inn 0 1p
-xpre vdd 0 inp inn prep pren ib_pre pd preamp
+xpre vdd 0 inp inn prep pren prep pren ib_pre pd preamp
 xpost vdd 0 prep pren postp postn ib_post pd postamp
 xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm vdd 0 ac_couple

@@ -16,7 +16,7 @@ cpadp inp 0 1p
 cpadn inn 0 1p
 iphoto inn inp dc 0 ac 1
 
-xpre vdd 0 inp inn outp outn ib_pre pd preamp
+xpre vdd 0 inp inn outp outn outp outn ib_pre pd preamp
 xpost vdd 0 outp outn postp postn ib_post pd postamp
 xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb ac_couple

@@ -12,7 +12,14 @@ cdiode inp inn 2p
 cpadp inp 0 1p
 cpadn inn 0 1p
 
-xpre vdd 0 inp inn outp outn ib_pre pd preamp
+xpre vdd 0 inp inn outp outn oap oan ib_pre pd preamp
+
+* loop break between the op-amp outputs and everything they drive, the common-mode sense included
+vbrkp outp oap dc 0 ac 0
+vbrkn outn oan dc 0 ac 0
+ibrkp 0 outp dc 0 ac 0
+ibrkn 0 outn dc 0 ac 0
+
 xpost vdd 0 outp outn postp postn ib_post pd postamp
 xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb ac_couple
@@ -20,22 +27,21 @@ xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb ac_couple
 .control
 op
 
-* The loop is opened at the op-amp outputs by the probe sources vbrkp, vbrkn, ibrkp and ibrkn
-* inside the preamp. Voltage and current injection are combined as T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* voltage and current injection combined as T = (Tv*Ti - 1)/(Tv + Ti + 2)
 
 * differential loop
-alter @v.xpre.vbrkp[acmag] = 0.5
-alter @v.xpre.vbrkn[acmag] = 0.5
-alter @v.xpre.vbrkn[acphase] = 180
+alter @vbrkp[acmag] = 0.5
+alter @vbrkn[acmag] = 0.5
+alter @vbrkn[acphase] = 180
 ac dec 50 10k 3g
-let tv = -(v(xpre.oap) - v(xpre.oan)) / (v(outp) - v(outn))
-alter @v.xpre.vbrkp[acmag] = 0
-alter @v.xpre.vbrkn[acmag] = 0
-alter @i.xpre.ibrkp[acmag] = 0.5
-alter @i.xpre.ibrkn[acmag] = 0.5
-alter @i.xpre.ibrkn[acphase] = 180
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+alter @vbrkp[acmag] = 0
+alter @vbrkn[acmag] = 0
+alter @ibrkp[acmag] = 0.5
+alter @ibrkn[acmag] = 0.5
+alter @ibrkn[acphase] = 180
 ac dec 50 10k 3g
-let iy = i(v.xpre.vbrkp) - i(v.xpre.vbrkn)
+let iy = i(vbrkp) - i(vbrkn)
 let ti = iy / (1 - iy)
 let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdm_db = db(tdm)
@@ -47,20 +53,20 @@ echo differential loop crosses 0 dB at $&dm_cross Hz
 echo "dm_phase_margin_deg = $&dm_phase_margin_deg"
 
 * common-mode loop
-alter @i.xpre.ibrkp[acmag] = 0
-alter @i.xpre.ibrkn[acmag] = 0
-alter @i.xpre.ibrkn[acphase] = 0
-alter @v.xpre.vbrkp[acmag] = 0.5
-alter @v.xpre.vbrkn[acmag] = 0.5
-alter @v.xpre.vbrkn[acphase] = 0
+alter @ibrkp[acmag] = 0
+alter @ibrkn[acmag] = 0
+alter @ibrkn[acphase] = 0
+alter @vbrkp[acmag] = 0.5
+alter @vbrkn[acmag] = 0.5
+alter @vbrkn[acphase] = 0
 ac dec 50 10k 3g
-let tv = -(v(xpre.oap) + v(xpre.oan)) / (v(outp) + v(outn))
-alter @v.xpre.vbrkp[acmag] = 0
-alter @v.xpre.vbrkn[acmag] = 0
-alter @i.xpre.ibrkp[acmag] = 0.5
-alter @i.xpre.ibrkn[acmag] = 0.5
+let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
+alter @vbrkp[acmag] = 0
+alter @vbrkn[acmag] = 0
+alter @ibrkp[acmag] = 0.5
+alter @ibrkn[acmag] = 0.5
 ac dec 50 10k 3g
-let iy = i(v.xpre.vbrkp) + i(v.xpre.vbrkn)
+let iy = i(vbrkp) + i(vbrkn)
 let ti = iy / (1 - iy)
 let tcm = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let tcm_db = db(tcm)

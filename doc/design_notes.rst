@@ -34,6 +34,30 @@ Out-of-band op-amp noise
    high-overdrive reference, the tail current was raised by 40 %, and the Miller and feedback capacitors
    were enlarged. The preamplifier alone now gives 2.0 pA/rtHz at typical.
 
+Loop-break sources inside the cell
+   ``preamp_loop`` opened the loop with 0 V and 0 A sources inside the cell, which put ideal elements
+   into the block and cannot pass LVS. The op-amp outputs are now ports of their own (``oap``, ``oan``)
+   beside ``outp`` and ``outn``. Every level and testbench above joins them, except ``preamp_loop``,
+   which places its probe sources between them. The feedback network, the common-mode sense and the
+   load all hang on ``outp`` and ``outn``, so the break opens the differential and the common-mode loop.
+
+Resistor widths and capacitors that cannot be drawn
+   Rf (1 um wide), Rz (2 um) and the common-mode sense resistors (1 um) had widths that Magic's
+   generator does not draw, and Cc and Cf were single MIM plates of 46 and 32.5 um a side. Rf is now
+   1.41 x 20.5 um, Rz 2.85 x 4.78 um and the sense resistors 0.69 x 103.15 um, each within 0.1 % of
+   its old value in the kit's model. Cc is four and Cf two units of 23 x 23 um, written as separate
+   instances.
+
+Headroom at the crossed corners
+   The least Vds - Vdsat was -65 mV at ff, 1.71 V, 85 C, res and cap low, -21 mV at ss, 1.71 V,
+   -40 C, res and cap low, 29 mV at fs and 42 mV at ss, 1.71 V, 85 C. The PMOS cascode gate is taken
+   from vdd, so the cascode takes the whole supply drop at 1.71 V, and the NMOS cascode reference
+   (1.34 V at ss, -40 C with the high bias current of res low) left its PMOS feed in triode. The second
+   stage is twice as wide, which holds the first stage output about 80 mV lower, the PMOS cascode is
+   60 um wide, its gate diode is 1/1.9 um instead of 1/2.4 um, the NMOS cascode and its reference
+   diode are low-threshold devices, the CMFB pair is 9 um wide and the input pair 30 um. The least
+   headroom is now 74.5 mV (the input tail at ss, 1.71 V, -40 C, res low) over all ten corners.
+
 Bias
 ----
 

@@ -2,7 +2,7 @@
 .include detector.spice
 .subckt ariel_channel vdd vss inp inn en clear thr vcm out armed
 xbias vdd vss pd ib_pre ib_post ib_tcomp ib_acomp vcm bias
-xpreamp vdd vss inp inn pre_p pre_n ib_pre pd preamp
+xpreamp vdd vss inp inn pre_p pre_n pre_p pre_n ib_pre pd preamp
 xpostamp vdd vss pre_p pre_n post_p post_n ib_post pd postamp
 xdetector vdd vss post_p post_n eq eqb thr vcm pd out armed ib_tcomp ib_acomp detector
 xwake vdd vss en clear pd eq eqb wake_timer

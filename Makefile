@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist channel pulses test signoff clean
+.PHONY: all netlist layout picture channel pulses test signoff clean
 
 all: netlist
 
@@ -17,6 +17,21 @@ build/xschem/%.spice: cells/%.sch
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice -l build/xschem/$*.log $< || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# magic writes the generated device cells beside the top cell
+layout: build/layout/preamp.mag
+
+build/layout/preamp.mag: layout/preamp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/preamp.gds || { cat build/layout/magic.log; exit 1; }
+
+picture: doc/preamp_layout.png
+
+doc/preamp_layout.png: build/layout/preamp.mag layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/layout/preamp.gds -rd png=$@
 
 channel: netlist
 	signoff sim $(CONFIG) channel --corner tt

@@ -218,13 +218,13 @@ C {devices/lab_pin.sym} 2100 200 0 0 {name=l134 lab=vbnl}
 C {devices/lab_pin.sym} 2140 230 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 2140 200 0 0 {name=l136 lab=vss}
 T {185 ua, vov 0.25 v for low noise} 2160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 200 0 0 {name=M8p L=0.25 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 200 0 0 {name=M8p L=0.26 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 170 0 0 {name=l137 lab=oap}
 C {devices/lab_pin.sym} 2740 200 0 0 {name=l138 lab=o1p}
 C {devices/lab_pin.sym} 2780 230 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l140 lab=vss}
 T {260 ua, 24 um holds o1 low for the cascode headroom} 2800 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=M8n L=0.25 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=M8n L=0.26 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 170 0 0 {name=l141 lab=oan}
 C {devices/lab_pin.sym} 3380 200 0 0 {name=l142 lab=o1n}
 C {devices/lab_pin.sym} 3420 230 0 0 {name=l143 lab=vss}
@@ -330,38 +330,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1200 0 0 {name=Cr model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 1480 1170 0 0 {name=l221 lab=vref}
 C {devices/lab_pin.sym} 1480 1230 0 0 {name=l222 lab=vss}
 T {0.8 pf, filters vref} 1520 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2120 1200 0 0 {name=Cw1 m=1 value=5f}
-C {devices/lab_pin.sym} 2120 1170 0 0 {name=l223 lab=fp}
-C {devices/lab_pin.sym} 2120 1230 0 0 {name=l224 lab=vss}
-T {fold node wiring} 2160 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2760 1200 0 0 {name=Cw2 m=1 value=5f}
-C {devices/lab_pin.sym} 2760 1170 0 0 {name=l225 lab=fn}
-C {devices/lab_pin.sym} 2760 1230 0 0 {name=l226 lab=vss}
-T {fold node wiring} 2800 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 1200 0 0 {name=Cw3 m=1 value=5f}
-C {devices/lab_pin.sym} 3400 1170 0 0 {name=l227 lab=o1p}
-C {devices/lab_pin.sym} 3400 1230 0 0 {name=l228 lab=vss}
-T {first stage output wiring} 3440 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1400 0 0 {name=Cw4 m=1 value=5f}
-C {devices/lab_pin.sym} 200 1370 0 0 {name=l229 lab=o1n}
-C {devices/lab_pin.sym} 200 1430 0 0 {name=l230 lab=vss}
-T {first stage output wiring} 240 1440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1400 0 0 {name=Cw5 m=1 value=10f}
-C {devices/lab_pin.sym} 840 1370 0 0 {name=l231 lab=outp}
-C {devices/lab_pin.sym} 840 1430 0 0 {name=l232 lab=vss}
-T {output wiring} 880 1440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 1400 0 0 {name=Cw6 m=1 value=10f}
-C {devices/lab_pin.sym} 1480 1370 0 0 {name=l233 lab=outn}
-C {devices/lab_pin.sym} 1480 1430 0 0 {name=l234 lab=vss}
-T {output wiring} 1520 1440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2120 1400 0 0 {name=Cw7 m=1 value=10f}
-C {devices/lab_pin.sym} 2120 1370 0 0 {name=l235 lab=inp}
-C {devices/lab_pin.sym} 2120 1430 0 0 {name=l236 lab=vss}
-T {input wiring} 2160 1440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2760 1400 0 0 {name=Cw8 m=1 value=10f}
-C {devices/lab_pin.sym} 2760 1370 0 0 {name=l237 lab=inn}
-C {devices/lab_pin.sym} 2760 1430 0 0 {name=l238 lab=vss}
-T {input wiring} 2800 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=Ccp1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1570 0 0 {name=lccp1t lab=oap}
 C {devices/lab_pin.sym} 200 1630 0 0 {name=lccp1b lab=zp}

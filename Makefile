@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist deps channel pulses test signoff clean
+.PHONY: all netlist deps layout picture channel pulses test signoff clean
 
 all: netlist
 
@@ -25,6 +25,22 @@ build/deps.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
+
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# magic writes the generated device cells beside the top cell
+layout: build/layout/preamp.mag
+
+build/layout/preamp.mag: layout/preamp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/preamp.gds || { cat build/layout/magic.log; exit 1; }
+
+picture: doc/preamp_layout.png
+
+doc/preamp_layout.png: build/layout/preamp.mag layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/layout/preamp.gds -rd png=$@
 
 channel: netlist deps
 	signoff sim $(CONFIG) channel --corner tt

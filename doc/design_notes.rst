@@ -152,8 +152,49 @@ Memory after a short clear
    lattice resistor with R (C + Cc) = 240 ns, so 100 ns of ``eq`` left 48 to 96 mV of a 0.5 V lobe. A
    third transmission gate shorts the coupling's two inputs while ``eq`` is high, which leaves 1 to 3 mV.
 
+Ambient light undone by the equalize short
+   The short between the coupling's inputs forced the lattice output difference to zero while ``eq`` was
+   high, although with a DC photodiode current the lattice's own DC output is -1.2 x 10 kOhm x I_dc
+   (-60 mV at 5 uA). After release the lattice relaxed to it with 240 ns and the step reached the
+   comparators through the coupling, so a few uA of DC current moved the 6 uA shot by about 2 ns. The
+   short is replaced by a transmission gate across each lattice resistor (``lat_p`` to ``post_n``,
+   ``lat_n`` to ``post_p``), so every lattice and coupling node settles to its own DC value while ``eq``
+   is high and nothing relaxes after release. The ``ambient`` bench holds the shift below 20 ps at tt,
+   slow and fast with up to 5 uA (``signoff sim signoff/ariel.toml ambient --corner tt,slow,fast``
+   before the comparator and post amplifier changes).
+
+Bypass gates too weak at the slow corner
+   With 4 um PMOS and 2 um NMOS bypass gates the lattice side still settled with about 30 ns at slow,
+   where the NMOS gate is nearly off at a 1.12 V node, so a 100 ns ``clear`` left 0.4 mV of lattice
+   difference and the memory-after-clear shift reached 70 ps. The gates are 16 um PMOS and 4 um NMOS
+   (as fingers), which halved the residue. The post amplifier's own recovery from the kick now sets
+   the rest.
+
+Logic
+-----
+
+False edge when en falls during a shot
+   ``pd`` follows ``en`` within one gate, and ``tcomp`` parks ``tim`` high in power-down, while ``eq`` rose
+   only when the wake timer's ramp had discharged, several ns later. A shot whose window was armed
+   therefore clocked ``out`` high about 3 ns after ``en`` fell (reproduced at tt and slow with ``en``
+   falling 20 ns into a 60 uA pulse). The wake timer's ``eq`` gate is a NOR3 that also takes ``pd``, so
+   both flops are reset within three gates of ``en`` falling, well before ``tim`` rises.
+
 Testbenches
 -----------
+
+Start-up judged against a dead bias
+   The start-up bench compared each output only with its own final value, so a bias that never started
+   read picoamps throughout and passed. Each output must now also end in its window (5 to 20 uA, ``vcm``
+   within 0.58 to 0.64 vdd), or no figure is printed.
+
+CPU time of the long shots
+   Each whole-channel shot ran 700 ns at a 0.1 ns step limit, and the wake bench ran ten shots of up to
+   2.4 us. Against a 0.1 ns limit, a 0.2 ns limit moved single delays by under 1 ps and a 0.5 ns limit
+   by under 4 ps at tt, for 37 and 67 % less CPU time. Channel, hazard and ambient shots use 0.2 ns,
+   the mismatch and wake shots 0.5 ns. Shots start 210 ns after ``clear`` falls instead of 180 ns, and
+   records end 640 ns after the start. The wake grid keeps 0.2 us steps to 1.4 us and then jumps to
+   2.0 us.
 
 Timestep error in the delays
    With ngspice's default relative tolerance and a 0.1 ns step limit, single delays at typical moved by up

@@ -1,8 +1,9 @@
 """Least Vds - Vdsat over the preamplifier's saturated devices, from an operating point's device table.
 
-The bench writes the table with ngspice's `show m : l vds vdsat`, which names devices the same way on the
-schematic and on the extracted layout, where devices are renumbered. Minimum-length devices are the
-power-down switches, which sit off or in triode by design, so they are left out.
+The bench writes the table with ngspice's `show m : l id vds vdsat`, which names devices the same way on
+the schematic and on the extracted layout, where devices are renumbered. Minimum-length devices are the
+power-down switches, which sit off or in triode by design, and devices without current are the drawn
+dummies, so both are left out.
 """
 
 import os
@@ -11,6 +12,7 @@ from pathlib import Path
 
 PREFIX = "m.xpre."
 SWITCH_LENGTH = 0.16e-6
+IDLE_CURRENT = 10e-9
 
 
 class HeadroomError(Exception):
@@ -31,7 +33,7 @@ def read_table(path):
             names = fields[1:]
             for name in names:
                 devices.setdefault(name, {})
-        elif fields[0] in ("l", "vds", "vdsat") and names:
+        elif fields[0] in ("l", "id", "vds", "vdsat") and names:
             if len(fields) != len(names) + 1:
                 raise HeadroomError(f"{path}:{number}: {len(fields) - 1} values for {len(names)} devices")
             try:
@@ -49,10 +51,10 @@ def least(devices, prefix=PREFIX):
     for name, values in devices.items():
         if not name.startswith(prefix):
             continue
-        missing = [key for key in ("l", "vds", "vdsat") if key not in values]
+        missing = [key for key in ("l", "id", "vds", "vdsat") if key not in values]
         if missing:
             raise HeadroomError(f"{name}: no {', '.join(missing)} in the table")
-        if values["l"] < SWITCH_LENGTH:
+        if values["l"] < SWITCH_LENGTH or abs(values["id"]) < IDLE_CURRENT:
             continue
         margins.append((abs(values["vds"]) - abs(values["vdsat"]), name))
     if not margins:

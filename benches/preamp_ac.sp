@@ -22,7 +22,7 @@ xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb ac_couple
 op
 
 * device table for the headroom figure, which ariel.headroom reads; the names hold on the extracted core too
-show m : l vds vdsat > headroom.txt
+show m : l id vds vdsat > headroom.txt
 
 ac dec 50 1k 1g
 let zt = mag(v(outp) - v(outn))

@@ -57,6 +57,54 @@ Headroom at the crossed corners
    60 um wide, its gate diode is 1/1.9 um instead of 1/2.4 um, the NMOS cascode and its reference
    diode are low-threshold devices, the CMFB pair is 9 um wide and the input pair 30 um. The least
    headroom is now 74.5 mV (the input tail at ss, 1.71 V, -40 C, res low) over all ten corners.
+   On the extracted core it is 82.7 mV at that corner, and the least common-mode phase margin over
+   the crossed corners is 57.0 deg (ff, 1.71 V, 85 C, res and cap low).
+
+Slower large-signal response after the headroom repair (open)
+   The wider second stage and cascodes lowered the schematic's bandwidth at slow from 13.8 to 13.1 MHz
+   and raised the lattice crossing walk at slow from 79.3 to 94.6 ps against the project's 40 ps. With
+   the second stage at its old width the walk was 89.0 ps, and with the old input pair 100.9 ps, so no
+   single change accounts for it. The row stays pending.
+
+Interleaved gate contacts
+   The generator contacts the gates of a multi-finger device from alternate sides when L is below
+   0.26 um, so the second stage (L = 0.25 um) came out of extraction as three devices with floating
+   gates. The second stage is 0.26 um long.
+
+Layout
+------
+
+The core is drawn by ``layout/preamp.tcl`` (``make layout``) from the kit's Magic device generators. Every
+transistor has its own guard ring, whose top side carries metal1, and the ring tops of a row are aligned
+so that one rail ties them to vss or vdd. Gates leave each device on metal2 to the left of its ring,
+even source and drain columns north and odd columns south, into channels of horizontal metal3 tracks
+above and below each row. Each track runs to a vertical metal2 spine of its net at the side of the
+block, p-side nets on the left and n-side nets on the right, where the ports are labelled. The input
+pair is drawn as two units a side in ABBA order and the folded-cascode loads as one finger a side in
+ABBA order, each row with a dummy at both ends. The feedback and compensation capacitors are columns of
+two 23 um units mirrored about the centre line, wired on metal4, and the resistors lie in rows mirrored
+the same way. ``make picture`` writes ``doc/preamp_layout.png``.
+
+Extracted with capacitance only, the core has 2.26 pF of wiring capacitance, most of it on the long
+tracks to the spines, and its bandwidth is 16.3, 12.7 and 21.9 MHz at tt, slow and fast against 16.9,
+13.1 and 22.7 MHz on the schematic.
+
+Top gate contacts below the minimum metal1 area
+   A gate contact left alone is 0.07 um\ :sup:`2` of metal1, below the 0.083 um\ :sup:`2` rule, and
+   switching the top contacts off moved the contacts of the minimum-width devices. Both rows of gate
+   contacts are strapped.
+
+Via pads too close on minimum-length devices
+   Via1 pads widened in x left 0.12 um of metal2 between the two columns of an L = 0.15 um device. The
+   pads are 0.26 um wide in x and extend in y.
+
+Device names on the extracted core
+   The headroom loop of ``preamp_ac`` and the noise contributions of ``noise`` named preamplifier devices,
+   which the extracted netlist renumbers, so both benches stopped with ngspice errors. The headroom is
+   now read by ``ariel.headroom`` from the operating-point device table (``show``), leaving out the
+   power-down switches by their minimum length and the dummies by their zero current, and the noise
+   figure and the preamplifier's share come from ``ariel.noise_split``, which groups the integrated
+   totals by instance.
 
 Bias
 ----

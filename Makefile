@@ -46,7 +46,7 @@ channel: netlist deps
 	signoff sim $(CONFIG) channel --corner tt
 	@cat build/signoff/ariel.sim.channel/spec/channel/tt/post.log
 
-pulses: netlist deps
+pulses: netlist layout deps
 	$(PYTHON) -m ariel.pulses
 
 test: netlist deps

@@ -1,11 +1,11 @@
 """Writes the typical post amplifier's output pulses, which the detector mismatch bench replays.
 
-The whole channel runs at the typical corner, so the post amplifier carries its real load, and its two
+The whole channel runs at the typical corner through signoff, with the same netlists as the sign-off
+configuration (the drawn preamplifier extracted), so the post amplifier carries its real load. Its two
 outputs are kept for each of the six amplitudes as piecewise-linear sources in one SPICE include.
 """
 
 import hashlib
-import os
 import subprocess
 import sys
 import tomllib
@@ -17,18 +17,12 @@ from ariel.measure import read_waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "tests" / "cases" / "detector_pulses.spice"
+CONFIG = ROOT / "signoff" / "ariel.toml"
 AMPLITUDES = ["6u", "9.5u", "15u", "24u", "38u", "60u"]
 CELLS = ["bias", "preamp", "postamp", "rc_lattice", "ac_couple", "tcomp", "acomp", "arm_gate", "wake_timer"]
-LEVELS = ["spice/detector.spice", "spice/ariel_channel.spice", "benches/channel_stimulus.inc"]
+LEVELS = ["spice/detector.spice", "spice/ariel_channel.spice", "benches/channel_stimulus.inc", "layout/preamp.tcl"]
 STEP = 0.25e-9
 STOP = 640e-9
-
-# the same simulator settings as the sign-off runs; without hsa behaviour some kit bins fail their checks
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set num_threads=1
-"""
 
 
 def netlist_files(root=ROOT):
@@ -36,7 +30,7 @@ def netlist_files(root=ROOT):
 
 
 def netlist_hash(root=ROOT):
-    """sha256 over the netlists the pulses come from, without xschem's path comments."""
+    """sha256 over the netlists and layout script the pulses come from, without xschem's path comments."""
     digest = hashlib.sha256()
     for path in netlist_files(root):
         if not path.is_file():
@@ -53,37 +47,47 @@ def recorded_hash(path=TARGET):
     raise ValueError(f"{path} names no netlist hash")
 
 
-def spice_options():
-    """The options line of the sign-off configuration, so that the pulses see the same tolerances."""
-    with open(ROOT / "signoff" / "ariel.toml", "rb") as config:
-        return tomllib.load(config)["spice"]["options"]
-
-
 def deck():
-    pdk = os.environ["PDK_ROOT"]
-    cells = "\n".join(f".include {path}" for path in netlist_files()[:len(CELLS)])
     runs = "\n".join(f"""alterparam amp1={amp}
 reset
 tran 0.1n {STOP * 1e9:g}n 0 0.2n
 wrdata post_{amp} v(xdut.post_p) v(xdut.post_n)
+let difference = v(xdut.post_p) - v(xdut.post_n)
+let peak = 1000 * vecmax(difference)
+set peak = "$&peak"
 destroy all""" for amp in AMPLITUDES)
-    return f"""typical post amplifier pulses
-.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-{cells}
-.include {ROOT}/spice/ariel_channel.spice
-.param vdd=1.8
-.temp 27
-.include {ROOT}/benches/channel_stimulus.inc
-.options {spice_options()}
+    return f"""pulses: typical post amplifier output pulses for the detector mismatch bench
+.include spice/ariel_channel.spice
+.include benches/channel_stimulus.inc
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.post_p) v(xdut.post_n)
 {runs}
+echo "post_peak_60u_mv = $peak"
 .endc
 .end
 """
+
+
+def configuration(work):
+    """The sign-off configuration's library and simulator settings, with one typical corner and the
+    pulse deck as its only bench."""
+    with open(CONFIG, "rb") as config:
+        settings = tomllib.load(config)
+    lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
+             'no_liberty = "writes the detector mismatch bench\'s input pulses"', "", "[library]",
+             f"cells = {settings['library']['cells']!r}".replace("'", '"'),
+             f"schematic = \"{settings['library']['schematic']}\""]
+    for cell in settings.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = \"{value}\"" for key, value in cell.items()]
+    spice = settings["spice"]
+    lines += ["", "[spice]", f"options = \"{spice['options']}\"",
+              f"include = {spice['include']!r}".replace("'", '"'),
+              f"init = {spice['init']!r}".replace("'", '"'),
+              "", "[[bench]]", 'name = "pulses"', f'deck = "{(work / "pulses.sp").relative_to(ROOT)}"',
+              "", "[[corner]]", 'name = "tt"', 'process = "tt"', "vdd = 1.8", "temp = 27"]
+    return "\n".join(lines) + "\n"
 
 
 def thin(time, value, tolerance=20e-6):
@@ -106,23 +110,31 @@ def source_lines(name, node, time, value):
 
 def main():
     work = ROOT / "build" / "pulses"
+    runs = ROOT / "build" / "signoff" / "pulses"
     work.mkdir(parents=True, exist_ok=True)
     if "--reuse" not in sys.argv:
         (work / "pulses.sp").write_text(deck())
-        (work / ".spiceinit").write_text(SPICEINIT)
-        result = subprocess.run(["ngspice", "-b", "pulses.sp"], capture_output=True, text=True, cwd=work)
+        (work / "pulses.toml").write_text(configuration(work))
+        result = subprocess.run(["signoff", "sim", str((work / "pulses.toml").relative_to(ROOT)), "pulses",
+                                 "--corner", "tt", "--out", str(runs.relative_to(ROOT))],
+                                capture_output=True, text=True, cwd=ROOT)
         (work / "pulses.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
-            print(f"ngspice failed, see {work / 'pulses.log'}", file=sys.stderr)
+            print(f"signoff sim failed, see {work / 'pulses.log'}", file=sys.stderr)
             return 1
+    records = sorted(runs.rglob("post_6u"))
+    if len(records) != 1:
+        print(f"{runs}: expected one run folder with the pulse records, found {len(records)}", file=sys.stderr)
+        return 1
+    folder = records[0].parent
 
     grid = np.arange(0.0, STOP, STEP)
     text = ["* typical post amplifier output pulses (6 to 60 uA at the photodiode, 40 ns from 320 ns)\n",
-            "* generated by ariel/pulses.py (make pulses) from the tt whole channel, do not edit;\n",
-            "* sampled every 0.25 ns and thinned to within 20 uV\n",
+            "* generated by ariel/pulses.py (make pulses) from the tt whole channel, drawn preamp extracted,\n",
+            "* do not edit; sampled every 0.25 ns and thinned to within 20 uV\n",
             f"* netlists sha256 {netlist_hash()}\n"]
     for index, amp in enumerate(AMPLITUDES, start=1):
-        waves = read_waveforms(work / f"post_{amp}", ["v(xdut.post_p)", "v(xdut.post_n)"])
+        waves = read_waveforms(folder / f"post_{amp}", ["v(xdut.post_p)", "v(xdut.post_n)"])
         for side in ("p", "n"):
             value = np.interp(grid, waves["time"], waves[f"v(xdut.post_{side})"])
             keep = thin(grid, value)

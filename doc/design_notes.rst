@@ -86,6 +86,32 @@ Noise of the tail sources (open)
    0.7 by headroom, the floor is estimated at 17 to 20 nV/rtHz on 3.2 mW even with noiseless tails, so the
    input noise row needs a change of architecture. It stays pending.
 
+Noise breakdown of the split-tail circuit
+   The ``noise`` deck was rerun with each post amplifier device's integrated output noise referred like
+   ``input_noise_pa``. The figures below are in pA/rtHz. The residual is everything outside the post
+   amplifier, mostly the preamplifier.
+
+   ============================  =====  =====  =====
+   contribution                  tt     slow   fast
+   ============================  =====  =====  =====
+   first-pair tails mt1a, mt1b   6.70   6.60   6.85
+   second-pair tails             3.56   3.39   3.70
+   first loads rl1a, rl1b        1.53   1.31   1.71
+   rs2                           1.26   1.07   1.42
+   rs1                           1.22   1.05   1.36
+   second pair m2a, m2b          1.08   0.94   1.22
+   second loads rl2a, rl2b       0.95   0.79   1.08
+   first pair m1a, m1b           0.47   0.36   0.55
+   lattice resistors             0.29   0.24   0.33
+   residual                      2.12   1.67   2.59
+   total                         8.36   7.97   8.78
+   ============================  =====  =====  =====
+
+   Without the tails the post amplifier alone still gives 2.79 pA/rtHz at tt, so the present resistor
+   levels cannot meet the row. At the post amplifier input, 1 nV/rtHz of white noise reads 0.152, 0.145 and
+   0.162 pA/rtHz at tt, slow and fast. With the fast residual of 2.59 pA/rtHz the post amplifier may add at
+   most 9.2 nV/rtHz there.
+
 Timing comparator and arming comparator
 ---------------------------------------
 

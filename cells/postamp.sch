@@ -48,28 +48,28 @@ C {devices/lab_pin.sym} 1480 -900 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1520 -870 0 0 {name=l23 lab=s1b}
 C {devices/lab_pin.sym} 1520 -900 0 0 {name=l24 lab=s1b}
 T {keeps the low tail saturated at 1.71 v} 1540 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 -900 0 0 {name=RS1 W=1 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 -900 0 0 {name=RS1 W=1.41 L=18.21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 -930 0 0 {name=l25 lab=s1a}
 C {devices/lab_pin.sym} 1760 -870 0 0 {name=l26 lab=s1b}
 C {devices/lab_pin.sym} 1740 -900 0 0 {name=l27 lab=vss}
-T {4.1 kohm, first gain about 0.7} 1800 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -900 0 0 {name=MT1A L=1 W=5 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
+T {4.48 kohm, first gain about 0.7} 1800 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -900 0 0 {name=MT1A L=1 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -930 0 0 {name=l28 lab=s1a}
 C {devices/lab_pin.sym} 2000 -900 0 0 {name=l29 lab=nbias}
 C {devices/lab_pin.sym} 2040 -870 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 2040 -900 0 0 {name=l31 lab=vss}
-T {x22} 2060 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MT1B L=1 W=5 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
+T {22 fingers of mnb} 2060 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MT1B L=1 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -730 0 0 {name=l32 lab=s1b}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l33 lab=nbias}
 C {devices/lab_pin.sym} 220 -670 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 -700 0 0 {name=RL1A W=1 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 -700 0 0 {name=RL1A W=1.41 L=5.94 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 -730 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 460 -670 0 0 {name=l37 lab=o1n}
 C {devices/lab_pin.sym} 440 -700 0 0 {name=l38 lab=vss}
-T {1.3 kohm} 500 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -700 0 0 {name=RL1B W=1 L=3.9 model=res_high_po spiceprefix=X mult=1}
+T {1.65 kohm} 500 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 -700 0 0 {name=RL1B W=1.41 L=5.94 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -730 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 720 -670 0 0 {name=l40 lab=o1p}
 C {devices/lab_pin.sym} 700 -700 0 0 {name=l41 lab=vss}
@@ -85,36 +85,36 @@ C {devices/lab_pin.sym} 1220 -700 0 0 {name=l47 lab=o1n}
 C {devices/lab_pin.sym} 1260 -670 0 0 {name=l48 lab=s2b}
 C {devices/lab_pin.sym} 1260 -700 0 0 {name=l49 lab=vss}
 T {saturated at the swing end} 1280 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RS2 W=1 L=3.67 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RS2 W=1.41 L=5.62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -730 0 0 {name=l50 lab=s2a}
 C {devices/lab_pin.sym} 1500 -670 0 0 {name=l51 lab=s2b}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l52 lab=vss}
-T {1.2 kohm} 1540 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -700 0 0 {name=MT2A L=1 W=5 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
+T {1.57 kohm} 1540 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -700 0 0 {name=MT2A L=1 W=85 nf=17 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -730 0 0 {name=l53 lab=s2a}
 C {devices/lab_pin.sym} 1740 -700 0 0 {name=l54 lab=nbias}
 C {devices/lab_pin.sym} 1780 -670 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l56 lab=vss}
-T {x17} 1800 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 -700 0 0 {name=MT2B L=1 W=5 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
+T {17 fingers of mnb} 1800 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -700 0 0 {name=MT2B L=1 W=85 nf=17 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -730 0 0 {name=l57 lab=s2b}
 C {devices/lab_pin.sym} 2000 -700 0 0 {name=l58 lab=nbias}
 C {devices/lab_pin.sym} 2040 -670 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2040 -700 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=RL2A W=1 L=5.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=RL2A W=1.41 L=7.56 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l62 lab=outn}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l63 lab=vss}
-T {1.7 kohm, output near 1.2 v} 240 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 -500 0 0 {name=RL2B W=1 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {2.02 kohm, output near 1.2 v} 240 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 -500 0 0 {name=RL2B W=1.41 L=7.56 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 -530 0 0 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 460 -470 0 0 {name=l65 lab=outp}
 C {devices/lab_pin.sym} 440 -500 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=CLA model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=CLA1 model=cap_mim_m3_1 W=22.58 L=22.58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l67 lab=outp}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l68 lab=vss}
-T {2 pf, about 30 mhz with the lattice} 760 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -500 0 0 {name=CLB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {2 x 1.03 pf, about 30 mhz with the lattice} 760 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -500 0 0 {name=CLB1 model=cap_mim_m3_1 W=22.58 L=22.58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -530 0 0 {name=l69 lab=outn}
 C {devices/lab_pin.sym} 980 -470 0 0 {name=l70 lab=vss}
 C {devices/capa.sym} 1240 -500 0 0 {name=CW1 m=1 value=5f}
@@ -133,3 +133,9 @@ C {devices/capa.sym} 2020 -500 0 0 {name=CW4 m=1 value=5f}
 C {devices/lab_pin.sym} 2020 -530 0 0 {name=l77 lab=s1b}
 C {devices/lab_pin.sym} 2020 -470 0 0 {name=l78 lab=vss}
 T {wire} 2060 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -300 0 0 {name=CLA2 model=cap_mim_m3_1 W=22.58 L=22.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l79 lab=outp}
+C {devices/lab_pin.sym} 720 -270 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -300 0 0 {name=CLB2 model=cap_mim_m3_1 W=22.58 L=22.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -330 0 0 {name=l81 lab=outn}
+C {devices/lab_pin.sym} 980 -270 0 0 {name=l82 lab=vss}

@@ -150,6 +150,18 @@ Degenerated tails spoil linearity
    resistance that was offsetting the pairs' compression, and linearity reached 2.7 % at ff, 1.71 V and
    -40 C. The tails are plain current sources.
 
+Resistors, capacitors and tails that cannot be drawn
+   Every resistor was 1 um wide, the load capacitors were single 32 um MIM plates, and the tails were
+   written with ``mult=22`` and ``mult=17``. The resistors are now 1.41 um wide, each within 0.05 % of its
+   old value in the kit's model (head and length offset included), each load is two 22.58 um units, and
+   the tails are single devices of 22 and 17 fingers of the 5/1 reference unit. At 27 C the values are
+   unchanged, but the head's share of each resistor is smaller and the head has no temperature
+   coefficient, so the cold corners moved. ``postamp_dc`` gave a gain of 1.194, 1.253 and 1.162,
+   linearity of 0.67, 1.81 and 1.41 % and headroom of 43.8, 31.1 and 44.8 mV at tt, slow and fast
+   (1.195, 1.249 and 1.166, 0.67, 1.42 and 1.30 %, 44.0, 38.0 and 44.5 mV before). At 1.71 V and -40 C
+   linearity was 0.32, 1.81 and 1.49 %. ``noise`` gave 8.69, 8.24 and 9.20 pA/rtHz (8.68, 8.20 and 9.22
+   before).
+
 Noise of the tail sources (open)
    The post amplifier's input-referred noise is about 52 nV/rtHz at 10 MHz against the 10 nV/rtHz budget,
    because each split tail's noise reaches the output differentially through the degeneration resistor.

@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 1480 -900 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1520 -870 0 0 {name=l23 lab=s1b}
 C {devices/lab_pin.sym} 1520 -900 0 0 {name=l24 lab=s1b}
 T {keeps the low tail saturated at 1.71 v} 1540 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 -900 0 0 {name=RS1 W=1.41 L=18.21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 -900 0 0 {name=RS1 W=1.41 L=19.73 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 -930 0 0 {name=l25 lab=s1a}
 C {devices/lab_pin.sym} 1760 -870 0 0 {name=l26 lab=s1b}
 C {devices/lab_pin.sym} 1740 -900 0 0 {name=l27 lab=vss}
-T {4.48 kohm, first gain about 0.7} 1800 -860 0 0 0.2 0.2 {}
+T {4.83 kohm, first gain about 0.55} 1800 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -900 0 0 {name=MT1A L=1 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -930 0 0 {name=l28 lab=s1a}
 C {devices/lab_pin.sym} 2000 -900 0 0 {name=l29 lab=nbias}
@@ -64,32 +64,32 @@ C {devices/lab_pin.sym} 220 -730 0 0 {name=l32 lab=s1b}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l33 lab=nbias}
 C {devices/lab_pin.sym} 220 -670 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 -700 0 0 {name=RL1A W=1.41 L=5.94 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 -730 0 0 {name=l36 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 460 -700 0 0 {name=RL1A W=1.41 L=4.91 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 -730 0 0 {name=l36 lab=load1}
 C {devices/lab_pin.sym} 460 -670 0 0 {name=l37 lab=o1n}
 C {devices/lab_pin.sym} 440 -700 0 0 {name=l38 lab=vss}
-T {1.65 kohm} 500 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -700 0 0 {name=RL1B W=1.41 L=5.94 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 -730 0 0 {name=l39 lab=vdd}
+T {1.41 kohm} 500 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 -700 0 0 {name=RL1B W=1.41 L=4.91 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 -730 0 0 {name=l39 lab=load1}
 C {devices/lab_pin.sym} 720 -670 0 0 {name=l40 lab=o1p}
 C {devices/lab_pin.sym} 700 -700 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -700 0 0 {name=M2A L=0.35 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -700 0 0 {name=M2A L=0.35 W=320 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -730 0 0 {name=l42 lab=outn}
 C {devices/lab_pin.sym} 960 -700 0 0 {name=l43 lab=o1p}
 C {devices/lab_pin.sym} 1000 -670 0 0 {name=l44 lab=s2a}
 C {devices/lab_pin.sym} 1000 -700 0 0 {name=l45 lab=vss}
 T {regular vt keeps the high side} 1020 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -700 0 0 {name=M2B L=0.35 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -700 0 0 {name=M2B L=0.35 W=320 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -730 0 0 {name=l46 lab=outp}
 C {devices/lab_pin.sym} 1220 -700 0 0 {name=l47 lab=o1n}
 C {devices/lab_pin.sym} 1260 -670 0 0 {name=l48 lab=s2b}
 C {devices/lab_pin.sym} 1260 -700 0 0 {name=l49 lab=vss}
 T {saturated at the swing end} 1280 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RS2 W=1.41 L=5.62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RS2 W=1.41 L=4.04 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -730 0 0 {name=l50 lab=s2a}
 C {devices/lab_pin.sym} 1500 -670 0 0 {name=l51 lab=s2b}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l52 lab=vss}
-T {1.57 kohm} 1540 -660 0 0 0.2 0.2 {}
+T {1.21 kohm, wide pair keeps 1/gm small} 1540 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 -700 0 0 {name=MT2A L=1 W=85 nf=17 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -730 0 0 {name=l53 lab=s2a}
 C {devices/lab_pin.sym} 1740 -700 0 0 {name=l54 lab=nbias}
@@ -139,3 +139,12 @@ C {devices/lab_pin.sym} 720 -270 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -300 0 0 {name=CLB2 model=cap_mim_m3_1 W=22.58 L=22.58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -330 0 0 {name=l81 lab=outn}
 C {devices/lab_pin.sym} 980 -270 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1240 -300 0 0 {name=RCMA W=5.73 L=0.83 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 -330 0 0 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 1240 -270 0 0 {name=l84 lab=load1}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l85 lab=vss}
+T {2 x 120 ohm, common-mode drop only} 1280 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RCMB W=5.73 L=0.83 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l87 lab=load1}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l88 lab=vss}

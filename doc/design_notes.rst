@@ -162,6 +162,65 @@ Resistors, capacitors and tails that cannot be drawn
    linearity was 0.32, 1.81 and 1.49 %. ``noise`` gave 8.69, 8.24 and 9.20 pA/rtHz (8.68, 8.20 and 9.22
    before).
 
+Headroom and linearity at the crossed corners (open)
+   At 1.71 V and 85 C the first pair left saturation at the top of the swing (-78 mV at ff, res and cap
+   low, -35 mV at ss, res and cap high), and at ss, 1.71 V, -40 C, res and cap low the second tail did
+   (-11 mV). The bench holds the input common mode at 1.1 V, so at 1.71 V the first-stage load drop
+   (0.63 V) and the first stage's own output swing leave too little room between the input pair's
+   drain and its source. The first stage now has a gain of about 0.55 instead of 0.7 (RL1 1.41 kOhm,
+   RS1 4.83 kOhm), and a shared 60 ohm resistor (RCMA and RCMB in parallel) above both first-stage loads
+   restores the second pair's input level without adding differential noise. The second pair is twice
+   as wide (320/0.35 um), so that its larger gain (RS2 1.21 kOhm) does not raise its 1/gm share.
+
+   The remaining error is the balance of two opposite terms: the first stage expands (its low-side
+   tail nears triode at the swing end, +1 to +7 %) and the second stage compresses (-3 to -5 % at
+   85 C, where its 1/gm share of the degeneration is largest). The two track the corners differently,
+   so no sizing tried holds 2 % at every crossed corner. Raising the second stage's load drop to
+   lower its swing fraction, or lowering its gain, needs more room at 1.71 V than the two stacks have.
+   With the second pair's body on its source (isolated p-well) the compression grew to 5.1 % at ff,
+   1.89 V, 85 C, res and cap high and the pair lost its headroom, so it stays on vss.
+
+   ``postamp_dc`` at each corner's own supply and temperature, input common mode 1.1 V:
+
+   ============  ===========  ========  =============  ==========  ============  ==========
+   corner        gain before  gain now  linearity (%)  now (%)     headroom      now (mV)
+                                        before                     before (mV)
+   ============  ===========  ========  =============  ==========  ============  ==========
+   tt            1.194        1.204     0.67           0.78        43.8          44.5
+   slow          1.253        1.258     1.81           1.25        31.1          37.0
+   fast          1.162        1.171     1.41           1.52        44.8          45.0
+   ss_hot        1.150        1.148     2.01           0.88        -35.3         26.1
+   ff_cold       1.247        1.263     0.61           0.78        61.0          62.5
+   ff_hot_low    1.142        1.145     6.12           3.26        -78.3         6.5
+   sf            1.171        1.180     2.93           3.08        59.2          80.9
+   fs            1.223        1.232     3.11           2.90        12.6          13.0
+   ss_rc_low     1.311        1.302     5.60           4.28        -11.2         13.8
+   ff_rc_high    1.125        1.128     3.34           3.67        73.2          56.0
+   ============  ===========  ========  =============  ==========  ============  ==========
+
+   "Before" is the cell with drawable devices and the old sizing. At 1.71 V and -40 C the linearity is
+   0.61, 1.25 and 1.66 % at tt, slow and fast. The crossed figures come from
+   ``signoff sim corners/crossed.toml postamp_dc --corner NAME``.
+
+   The input common mode moves the limit from one device to the other. At 1.02 V the first tail leaves
+   saturation at every corner tried (-7 mV at tt, -9 mV at slow, -28 mV at fs) and the linearity error
+   reaches 5.6 % at tt and 10.5 % at slow. At 1.15 V the first pair leaves saturation at 1.71 V and
+   85 C (-56 mV at ff, res and cap low, -15 mV at ss), while tt, slow, fs and ss, -40 C, res and cap low
+   keep 48 to 86 mV. The preamplifier's output common mode (1.02 to 1.15 V over the corners) therefore
+   uses up the room that the first stage has at 1.71 V.
+
+Late 60 uA shot at ff, 1.89 V, 85 C, res and cap high (open)
+   ``signoff sim corners/crossed.toml channel --corner ff_rc_high`` gave seven correct shots but a walk
+   of 1241 ps, because the 60 uA shot came 2.5 ns late (the lattice crossing alone was 1199 ps late). A
+   scratch run that saved the internal nodes showed the cause in the preamplifier: at 60 uA its
+   differential output ramps at about 15 mV/ns without settling during the 40 ns pulse, reaches
+   0.70 V at the end of the pulse, then jumps to 0.83 V with its common mode rising from 1.11 to
+   1.28 V on the falling edge. The 38 uA shot settles at 0.43 V with a steady 1.16 V common mode. The
+   same run with the first pair four times narrower gave the same preamplifier waveform within 3 mV, so
+   the post amplifier's load is not the cause and the post amplifier cannot mend it. The post amplifier
+   follows its input with a gain of 0.96 on the ramp. With the resized post amplifier the walk there is
+   1206 ps (lattice crossing 1165 ps).
+
 Noise of the tail sources (open)
    The post amplifier's input-referred noise is about 52 nV/rtHz at 10 MHz against the 10 nV/rtHz budget,
    because each split tail's noise reaches the output differentially through the degeneration resistor.

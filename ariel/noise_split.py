@@ -1,4 +1,5 @@
-"""Input-referred noise and the preamplifier's share of it, from the integrated noise totals of a .noise run.
+"""Input-referred noise and the shares of the preamplifier and the post amplifier, from the integrated noise
+totals of a .noise run.
 
 The bench prints every vector of the integrated noise plot (`print all`), with `noise_scale`, the midband
 transimpedance times the square root of 1.57 times the bandwidth. Totals are grouped by instance prefix,
@@ -12,6 +13,7 @@ import sys
 from pathlib import Path
 
 PREAMP = ("onoise_total.m.xpre.", "onoise_total_r.xpre.")
+POSTAMP = ("onoise_total.m.xpost.", "onoise_total_r.xpost.")
 RESISTOR = "onoise_total_r.xpre."
 # below this the poly resistors are taken to be silent, and the figure would read low
 SILENT_PA = 0.5
@@ -57,7 +59,7 @@ def device_totals(totals, prefixes):
 
 
 def split(totals):
-    """{figure: pA/rtHz} of the whole chain, the preamplifier and its resistors."""
+    """{figure: pA/rtHz} of the whole chain, the preamplifier, its resistors and the post amplifier."""
     scale = totals["noise_scale"]
     if not scale > 0:
         raise NoiseError(f"noise_scale is {scale}")
@@ -68,10 +70,14 @@ def split(totals):
     preamp = device_totals(totals, PREAMP)
     if not preamp:
         raise NoiseError("no preamplifier device in the noise table")
+    postamp = device_totals(totals, POSTAMP)
+    if not postamp:
+        raise NoiseError("no post amplifier device in the noise table")
     resistors = [value for name, value in preamp.items() if name.startswith(RESISTOR)]
     return {"input_noise_pa": 1e12 * totals["onoise_total"] / scale,
             "preamp_pa": referred(preamp.values()),
-            "preamp_resistors_pa": referred(resistors)}
+            "preamp_resistors_pa": referred(resistors),
+            "postamp_pa": referred(postamp.values())}
 
 
 def main(argv):
@@ -84,6 +90,7 @@ def main(argv):
         return 1
     print(f"contribution of the preamplifier: {figures['preamp_pa']:.4g} pA/rtHz")
     print(f"contribution of its resistors (thermal): {figures['preamp_resistors_pa']:.4g} pA/rtHz")
+    print(f"contribution of the post amplifier: {figures['postamp_pa']:.4g} pA/rtHz")
     if figures["preamp_resistors_pa"] < SILENT_PA:
         print("the preamplifier's resistors show no thermal noise, so the figure is withheld", file=sys.stderr)
         return 1

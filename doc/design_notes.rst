@@ -229,8 +229,34 @@ Noise of the tail sources (open)
    0.7 by headroom, the floor is estimated at 17 to 20 nV/rtHz on 3.2 mW even with noiseless tails, so the
    input noise row needs a change of architecture. It stays pending.
 
+   A tail's noise referred to the input is about 2 v_p / x (sqrt(8kT gamma / (I V_ov))) for a peak input
+   v_p per side and a signal fraction x of the tail current I at full swing. At a fixed swing fraction
+   more current does not help, because the resistors must scale down with it. What is left within the
+   rows is a larger tail area against flicker noise and a larger tail overdrive against thermal noise,
+   and both cost tail headroom. The ``noise`` bench now prints the post amplifier's own share beside
+   the preamplifier's. Figures in pA/rtHz at tt, slow and fast, with the post amplifier's share in
+   parentheses at tt:
+
+   ===============================================  ==================  ==================================
+   circuit                                          input noise         other rows
+   ===============================================  ==================  ==================================
+   drawable devices, old sizing                     8.69, 8.24, 9.20    crossed headroom down to -78 mV
+                                                    (8.45)
+   crossed-corner sizing (the cell)                 8.90, 8.51, 9.39    as in the table above
+                                                    (8.68)
+   same, tails of 10/2 um fingers (area x 4)        8.36, 7.61, 9.02    locked rows held (headroom 36.5,
+                                                    (8.13)              31.9 and 33.3 mV), but crossed
+                                                                        headroom fell to -0.4 mV at
+                                                                        ff_hot_low, 5.4 mV at fs and
+                                                                        17.4 mV at ss_hot
+   ===============================================  ==================  ==================================
+
+   The larger tails were not kept, because they undo the crossed-corner headroom. Active power of the
+   whole channel at tt is 8.01 mW with the cell as it is. A lower output bandwidth at fast was not
+   tried.
+
 Noise breakdown of the split-tail circuit
-   The ``noise`` deck was rerun with each post amplifier device's integrated output noise referred like
+   This breakdown was taken on the first-cut sizing. The ``noise`` deck was rerun with each post amplifier device's integrated output noise referred like
    ``input_noise_pa``. The figures below are in pA/rtHz. The residual is everything outside the post
    amplifier, mostly the preamplifier.
 

@@ -82,8 +82,9 @@ Figures named here are in the README's results table, which names the run that m
        with R (C + Cc) = 240 ns, so a 100 ns ``clear`` keeps about half of the previous pulse's memory
        and a 6 uA shot after a cleared 60 uA shot comes about 1 ns late.
      - major
-     - ``ac_couple`` also shorts its two inputs while ``eq`` is high, which empties the differential
-       memory at once.
+     - ``ac_couple`` first shorted its two inputs while ``eq`` was high. That short broke timing under
+       ambient light (D12), so it now bypasses each lattice resistor instead, which settles the lattice
+       side in tens of ns.
      - ``hazards.memory_shift_ps`` (6 uA after a cleared 60 uA shot against a fresh 6 uA shot).
    * - S2
      - At 1.71 V and -40 C the post amplifier's first pair loses its tail at full swing from a 1.0 V
@@ -92,3 +93,199 @@ Figures named here are in the README's results table, which names the run that m
      - Preamplifier common mode raised to 1.1 V, and the post amplifier's first pair sized for headroom
        at both ends of the swing.
      - ``postamp_dc.headroom_mv`` (at rest and at both ends of the swing), ``postamp_dc.linearity_error_pct``.
+
+Review of the first channel
+---------------------------
+
+The first whole channel was read as at a design review (netlists, benches, waveforms and a clean-clone CI
+run), and its own benches were run at seven crossed corners. The findings and their fixes follow. Figures
+of the rows named here are in the README's results table, which names the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Input-referred noise 8.4 pA/rtHz against 3. Each split tail of the post amplifier's first pair
+       sends its noise through half the degeneration resistor, differentially.
+     - critical
+     - A single tail at the midpoint of split degeneration resistors was planned and reviewed (P1 to
+       P7 below) and dropped, because it cannot hold 2 % linearity at 1.71 V and cannot close the noise
+       row within 11 mW. The split tails stay, with the noise that could be had without breaking
+       another row. The row stays pending with its best figure and the attempts in the design notes.
+     - ``noise.input_noise_pa`` (pending), with the preamplifier's and the post amplifier's shares
+       printed beside it.
+   * - D2
+     - ``tcomp``'s 16/0.2 um first pair gives about 3.5 mV of offset sigma, and the worst mismatch sample
+       walks 1004 ps.
+     - critical
+     - Larger input pairs, B, t_dmin and U_off refitted.
+     - ``detector_mc.walk_ps`` over 30 samples, ``comp_offset`` rows over 30 samples.
+   * - D3
+     - ``acomp``'s offset lets 8 of 30 mismatch samples miss the 6 uA shot's first lobe.
+     - critical
+     - Larger input pairs and loads with the arming speed kept at slow, and an offset bench.
+     - ``comp_offset`` rows over 30 samples, ``detector_mc.walk_ps``.
+   * - D4
+     - Ideal 0 V and 0 A probe sources inside ``preamp`` opened its loops.
+     - major
+     - The op-amp outputs have their own pins (``oap``, ``oan``), joined to ``outp``, ``outn`` one
+       level up, and the probes sit in the testbench between them.
+     - ``preamp_loop`` (both phase margins), LVS of the drawn core.
+   * - D5
+     - Poly resistors at widths and MIM capacitors at sizes that Magic's generator does not draw.
+     - major
+     - Every res_high_po at 0.35, 0.69, 1.41, 2.85 or 5.73 um with its length set from the kit model,
+       and every MIM capacitor as units of at most 30 um a side, written as separate instances.
+     - LVS of the drawn preamplifier, and the rows of every block, rerun.
+   * - D6
+     - ``en`` falling during a shot: ``tcomp`` parks ``tim`` high in power-down before ``eq`` reaches
+       ``arm_gate``, so an armed window clocked ``out`` high about 3 ns after ``en`` fell.
+     - major
+     - The wake timer's ``eq`` gate also takes ``pd``, so both flops are reset within three gates of
+       ``en`` falling.
+     - ``hazards.false_edges`` (case ``en_fall``: ``en`` low 20 ns into a 60 uA pulse).
+   * - D7
+     - ``bias_start`` passed a bias that never starts, because each output was compared only with its own
+       final value.
+     - major
+     - Every output must also end in its window (5 to 20 uA, ``vcm`` 0.58 to 0.64 vdd).
+     - ``bias_start.startup_us`` and the planted fault ``bias_startup_drain``, which it catches.
+   * - D8
+     - ``overload_edges`` could only read 0 or 1, so an edge on the wrong lobe still counted.
+     - minor
+     - The overload shot's delay is compared with a 60 uA shot's.
+     - ``hazards.overload_shift_ps`` (at most 1000 ps, against a wrong-lobe error of 20 ns or more).
+   * - D9
+     - ``tcomp_ramp`` held the comparator common mode at 1.1 V instead of the bias's own ``vcm``.
+     - minor
+     - The bench takes ``vcm`` from the bias and sweeps +-0.35 V about it.
+     - ``tcomp_ramp`` rows at every corner.
+   * - D10
+     - Matched devices written with ``mult=`` share one mismatch draw.
+     - minor
+     - Fingers or separate instances in every cell.
+     - ``comp_offset`` and ``detector_mc`` mismatch runs.
+   * - D11
+     - CI took 148 CPU minutes on an 8-core machine, 85 of them in ``detector_mc``.
+     - major
+     - Shots start 210 ns after ``clear`` and end at 640 ns, step limits of 0.2 ns (channel, hazards,
+       ambient) and 0.5 ns (mismatch, wake), checked against 0.1 ns at tt, and a wake grid that jumps
+       from 1.4 to 2.0 us.
+     - The CI table in the README, with the ratio to the first channel's run on the same machine.
+   * - D12
+     - A few uA of DC photodiode current moved the 6 uA shot by about 2 ns, because the equalize short
+       forced the lattice output difference to zero.
+     - major
+     - Transmission gates bypass each lattice resistor while ``eq`` is high, so the coupling charges to
+       the lattice's own DC. The short is gone. Reviewed before it was simulated (N1 to N4 below).
+     - ``ambient.shift_ps``, ``ambient.walk_ps``, ``ambient.wake_shift_ps``, and
+       ``hazards.memory_shift_ps`` for the memory case.
+   * - D13
+     - U_off stayed at 1.5 to 1.7 mV while B moved from 0.70 to 1.45 ns*sqrt(mV/ns) over corners.
+     - major
+     - U_off is derived from the quantity that sets B.
+     - ``tcomp_ramp.u_off_per_b`` at every corner, and at the crossed corners by hand.
+   * - D14
+     - A fresh machine needed ``pip install`` before ``make channel`` and ``make test``.
+     - minor
+     - Both targets install ``requirements.txt`` themselves.
+     - The README's set-up, and CI on a clean clone with an empty HOME.
+
+Review of the ambient-light change
+----------------------------------
+
+The bypass gates of D12 were reviewed from the specification and the changed plan alone, before any
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With resistors 14 % high, a 60 uA shot on 5 uA of DC current reaches about 0.89 V at the post
+       amplifier output, beyond the 0.8 V of its linear range.
+     - major
+     - Checked at slow, where resistors are high, with the 60 uA shot on 5 uA in the ambient bench.
+     - ``ambient.shift_ps`` and ``ambient.walk_ps`` at slow.
+   * - N2
+     - A limit on each shift alone lets walk with DC current grow to the zero-DC walk plus 200 ps.
+     - major
+     - A second row holds the walk over every DC level to the walk limit.
+     - ``ambient.walk_ps`` (at most 200 ps).
+   * - N3
+     - The bypass gates' charge injection is about ten times the plan's figure and partly depends on the
+       DC current, so a shot soon after ``clear`` falls can move by tens of ps.
+     - minor
+     - Every bench shot comes at least 200 ns after ``clear`` falls, and the README states that gap.
+     - The shot timing of the channel, hazard and ambient benches.
+   * - N4
+     - Wake-up with ambient light already present was not run.
+     - minor
+     - A 20 uA shot on 5 uA of DC current 1.2 us after ``en`` rises, against the same shot settled.
+     - ``ambient.wake_shift_ps``.
+
+Review of the low-noise post amplifier plan
+-------------------------------------------
+
+A single tail at the midpoint of split degeneration resistors, with native nfet_05v0_nvt first-pair
+devices, was planned for D1 and reviewed from the specification and the plan alone. The plan was not
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Resistor values left out the kit's head resistance and length offset, which moved every tail and
+       drain voltage of the plan.
+     - major
+     - Resistors sized from the kit model in the cell that was kept.
+     - ``postamp_dc`` rows.
+   * - P2
+     - Body effect (gmb/gm 0.15 to 0.18) cut the chain gain to 1.0 to 1.1.
+     - major
+     - Not built.
+     - None.
+   * - P3
+     - At 1.71 V and -40 C the chord error at 0.8 V out was 3.9 to 4.9 %, and 1 % in stage 2 needed a
+       2.0 V stack.
+     - critical
+     - The plan was dropped, and the split tails stay.
+     - ``postamp_dc.linearity_error_pct``.
+   * - P4
+     - Saturation allowances of 105 to 150 mV left the second pair and the tails in triode at the peak.
+     - major
+     - Not built.
+     - None.
+   * - P5
+     - The first stage's input common-mode window was empty at the crossed corners.
+     - major
+     - Not built.
+     - None.
+   * - P6
+     - The second pair's flicker noise (corner near 4 MHz) was undercounted by 2.8 times in power.
+     - major
+     - Not built.
+     - None.
+   * - P7
+     - With the preamplifier at 2.44 to 2.59 pA/rtHz at fast, the post amplifier would need about
+       9 nV/rtHz, which costs 8.3 mW and 13.4 mW for the channel.
+     - critical
+     - The input-noise row stays pending as out of reach with this specification's power limit.
+     - ``noise.input_noise_pa`` (pending).

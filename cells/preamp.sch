@@ -218,30 +218,30 @@ C {devices/lab_pin.sym} 2100 200 0 0 {name=l134 lab=vbnl}
 C {devices/lab_pin.sym} 2140 230 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 2140 200 0 0 {name=l136 lab=vss}
 T {185 ua, vov 0.25 v for low noise} 2160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 200 0 0 {name=M8p L=0.26 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 200 0 0 {name=M8p L=0.26 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 170 0 0 {name=l137 lab=oap}
 C {devices/lab_pin.sym} 2740 200 0 0 {name=l138 lab=o1p}
 C {devices/lab_pin.sym} 2780 230 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l140 lab=vss}
-T {260 ua, 24 um holds o1 low for the cascode headroom} 2800 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=M8n L=0.26 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {400 ua, 36 um holds o1 low for the cascode headroom} 2800 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=M8n L=0.26 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 170 0 0 {name=l141 lab=oan}
 C {devices/lab_pin.sym} 3380 200 0 0 {name=l142 lab=o1n}
 C {devices/lab_pin.sym} 3420 230 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 3420 200 0 0 {name=l144 lab=vss}
-T {260 ua, 24 um holds o1 low for the cascode headroom} 3440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M9p L=0.5 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {400 ua, 36 um holds o1 low for the cascode headroom} 3440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M9p L=0.5 W=54 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l145 lab=oap}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l146 lab=ib}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l147 lab=vdd}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l148 lab=vdd}
-T {260 ua output current source} 240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=M9n L=0.5 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {400 ua, twice the fold cascode current so a rising output keeps its miller current} 240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=M9n L=0.5 W=54 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 430 0 0 {name=l149 lab=oan}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l150 lab=ib}
 C {devices/lab_pin.sym} 860 370 0 0 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l152 lab=vdd}
-T {260 ua output current source} 880 440 0 0 0.2 0.2 {}
+T {400 ua, twice the fold cascode current so a rising output keeps its miller current} 880 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 400 0 0 {name=Rzp W=2.85 L=4.78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 370 0 0 {name=l153 lab=o1p}
 C {devices/lab_pin.sym} 1480 430 0 0 {name=l154 lab=zp}

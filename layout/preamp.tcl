@@ -91,7 +91,7 @@ row n {
     {Mpd6 nfet_01v8 0.42 0.15 1 pd vss oan}
 }
 row n {
-    {M8p nfet_01v8 24 0.26 4 o1p vss oap}
+    {M8p nfet_01v8 36 0.26 6 o1p vss oap}
     {Mc1 nfet_01v8_lvt 9 1 1 cms ctail vcmfb}
     {M1d1 nfet_01v8_lvt 5 0.3 1 vss vss vss}
     {M1pa nfet_01v8_lvt 15 0.3 3 inp tail fp}
@@ -100,7 +100,7 @@ row n {
     {M1pb nfet_01v8_lvt 15 0.3 3 inp tail fp}
     {M1d2 nfet_01v8_lvt 5 0.3 1 vss vss vss}
     {Mc2 nfet_01v8_lvt 9 1 1 vref ctail cref}
-    {M8n nfet_01v8 24 0.26 4 o1n vss oan}
+    {M8n nfet_01v8 36 0.26 6 o1n vss oan}
 }
 row n {
     {M6p nfet_01v8_lvt 20 0.5 4 vbnc xp o1p}
@@ -113,14 +113,14 @@ row n {
     {M6n nfet_01v8_lvt 20 0.5 4 vbnc xn o1n}
 }
 row p {
-    {M9p pfet_01v8 36 0.5 4 ib vdd oap}
+    {M9p pfet_01v8 54 0.5 6 ib vdd oap}
     {M5p pfet_01v8_lvt 60 0.35 4 vbpc fp o1p}
     {M4p pfet_01v8_lvt 57 0.5 6 vcmfb vdd fp}
     {M3p pfet_01v8 18 0.5 2 ib vdd fp}
     {M3n pfet_01v8 18 0.5 2 ib vdd fn}
     {M4n pfet_01v8_lvt 57 0.5 6 vcmfb vdd fn}
     {M5n pfet_01v8_lvt 60 0.35 4 vbpc fn o1n}
-    {M9n pfet_01v8 36 0.5 4 ib vdd oan}
+    {M9n pfet_01v8 54 0.5 6 ib vdd oan}
 }
 row p {
     {Mpu1 pfet_01v8 0.42 0.15 1 pdb vdd ib}

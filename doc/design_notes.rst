@@ -56,9 +56,9 @@ Headroom at the crossed corners
    stage is twice as wide, which holds the first stage output about 80 mV lower, the PMOS cascode is
    60 um wide, its gate diode is 1/1.9 um instead of 1/2.4 um, the NMOS cascode and its reference
    diode are low-threshold devices, the CMFB pair is 9 um wide and the input pair 30 um. The least
-   headroom is now 74.5 mV (the input tail at ss, 1.71 V, -40 C, res low) over all ten corners.
-   On the extracted core it is 82.7 mV at that corner, and the least common-mode phase margin over
-   the crossed corners is 57.0 deg (ff, 1.71 V, 85 C, res and cap low).
+   headroom is now 73.2 mV (the input tail at ss, 1.71 V, -40 C, res low) over all ten corners.
+   On the extracted core it is 81.4 mV at that corner, and the least common-mode phase margin over
+   the crossed corners is 65.3 deg (ff, 1.71 V, 85 C, res and cap low).
 
 Slower large-signal response after the headroom repair (open)
    The wider second stage and cascodes lowered the schematic's bandwidth at slow from 13.8 to 13.1 MHz
@@ -70,6 +70,49 @@ Interleaved gate contacts
    The generator contacts the gates of a multi-finger device from alternate sides when L is below
    0.26 um, so the second stage (L = 0.25 um) came out of extraction as three devices with floating
    gates. The second stage is 0.26 um long.
+
+Late 60 uA shot at ff, 1.89 V, 85 C, res and cap high
+   At this corner the whole channel timed the 60 uA shot 2.5 ns late (walk 1206 ps). The bias gives
+   its least current there, so the output source M9 carried 187 uA and the fold cascodes 139 uA,
+   while the 11.8 kOhm transimpedance asks for the largest swing (0.71 V differential). On the rising
+   side of a 60 uA edge the first stage pulls its output down with the cascode current, and that
+   current reaches the op-amp output through the Miller capacitors, so M9 must supply it on top of
+   the feedback current and the load. About 50 uA was left over. The output fell behind, the input
+   pair saw 100 mV, the fold node fp fell from 1.29 to 0.55 V, o1p fell from 0.72 to 0.15 V and cut
+   M8 off, and ``outp`` then rose at about 10 mV/ns for the whole pulse. When the pulse ended, o1p
+   came back up through the Miller capacitors and kicked ``outp`` up, which moved the output common
+   mode by 0.17 V. The common-mode loop only followed this. A transient of the preamplifier with its
+   real load, with the internal nodes saved, showed the same at this corner only. The 75 uA overload
+   failed the same way at ss, 1.71 V, 85 C, res and cap high, where M9 carried 226 uA.
+
+   With M9 1.5 times wider the fault was gone, while M8 1.5 times wider alone left the waveform as
+   it was. M9 is now 54 um and carries 400 uA at tt (278 uA at the failing corner, twice the cascode
+   current), and M8 is 36 um, which keeps o1 at its old level for the cascode headroom. With M9
+   only 1.25 times wider, the 75 uA shot still moved the common mode by 28 mV at the failing corner.
+   On the schematic the 60 uA shot now has the shape of the 6 uA one at all ten corners, with at most
+   42 mV across the input pair, and the 75 uA shot holds at both corners that failed. The output
+   stage costs 0.5 mW more, and its higher current raises the common-mode phase margin.
+
+   On the extracted core:
+
+   =================================== ========= ======== ========
+   figure                              tt        slow     fast
+   =================================== ========= ======== ========
+   bandwidth (MHz)                     15.8      12.4     20.7
+   transimpedance (kOhm)               9.99      10.98    8.87
+   phase margin, differential (deg)    110.0     128.5    93.5
+   phase margin, common mode (deg)     81.0      87.7     66.9
+   headroom (mV)                       124.5     104.4    127.3
+   preamplifier noise (pA/rtHz)        1.92      1.53     2.35
+   channel walk (ps)                   14.1      64.5     25.2
+   =================================== ========= ======== ========
+
+   Over the seven crossed corners the least headroom is 81.4 mV, the least bandwidth 11.9 MHz
+   (ff, 1.89 V, 85 C, res and cap high) and the least common-mode phase margin 65.3 deg. At the
+   failing corner the channel gives seven correct shots and a walk of 53.7 ps (lattice crossing
+   81.6 ps). Active power at tt is 8.48 mW. Before the change the extracted core gave a walk of
+   11.8, 64.6 and 23.3 ps at tt, slow and fast, and the lattice crossing walk at slow moved from
+   111.3 to 112.7 ps.
 
 Layout
 ------
@@ -85,9 +128,9 @@ ABBA order, each row with a dummy at both ends. The feedback and compensation ca
 two 23 um units mirrored about the centre line, wired on metal4, and the resistors lie in rows mirrored
 the same way. ``make picture`` writes ``doc/preamp_layout.png``.
 
-Extracted with capacitance only, the core has 2.26 pF of wiring capacitance, most of it on the long
-tracks to the spines, and its bandwidth is 16.3, 12.7 and 21.9 MHz at tt, slow and fast against 16.9,
-13.1 and 22.7 MHz on the schematic.
+Extracted with capacitance only, the core has 2.28 pF of wiring capacitance, most of it on the long
+tracks to the spines, and its bandwidth is 15.8, 12.4 and 20.7 MHz at tt, slow and fast against 16.4,
+12.9 and 21.6 MHz on the schematic.
 
 Top gate contacts below the minimum metal1 area
    A gate contact left alone is 0.07 um\ :sup:`2` of metal1, below the 0.083 um\ :sup:`2` rule, and

@@ -252,7 +252,7 @@ Headroom and linearity at the crossed corners (open)
    keep 48 to 86 mV. The preamplifier's output common mode (1.02 to 1.15 V over the corners) therefore
    uses up the room that the first stage has at 1.71 V.
 
-Late 60 uA shot at ff, 1.89 V, 85 C, res and cap high (open)
+Late 60 uA shot at ff, 1.89 V, 85 C, res and cap high, seen here
    ``signoff sim corners/crossed.toml channel --corner ff_rc_high`` gave seven correct shots but a walk
    of 1241 ps, because the 60 uA shot came 2.5 ns late (the lattice crossing alone was 1199 ps late). A
    scratch run that saved the internal nodes showed the cause in the preamplifier: at 60 uA its
@@ -262,7 +262,8 @@ Late 60 uA shot at ff, 1.89 V, 85 C, res and cap high (open)
    same run with the first pair four times narrower gave the same preamplifier waveform within 3 mV, so
    the post amplifier's load is not the cause and the post amplifier cannot mend it. The post amplifier
    follows its input with a gain of 0.96 on the ramp. With the resized post amplifier the walk there is
-   1206 ps (lattice crossing 1165 ps).
+   1206 ps (lattice crossing 1165 ps). The cause was the preamplifier's output source, which was widened
+   (Preamplifier section), and the walk there is now 53.7 ps.
 
 Noise of the tail sources (open)
    The post amplifier's input-referred noise is about 52 nV/rtHz at 10 MHz against the 10 nV/rtHz budget,

@@ -16,208 +16,259 @@ C {devices/lab_pin.sym} 220 -370 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l4 lab=vdd}
-T {ib diode, 10 ua, long l to match the copies} 240 -360 0 0 0.2 0.2 {}
+T {ib diode, 10 ua from the bias} 240 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -400 0 0 {name=M2 L=1 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -370 0 0 {name=l5 lab=nb}
+C {devices/lab_pin.sym} 480 -370 0 0 {name=l5 lab=cx}
 C {devices/lab_pin.sym} 440 -400 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 480 -430 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l8 lab=vdd}
-T {copies 10 ua into m3} 500 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=M3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -430 0 0 {name=l9 lab=nb}
-C {devices/lab_pin.sym} 700 -400 0 0 {name=l10 lab=nb}
+T {biases m3 of the vgs reference} 500 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=M3 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 -430 0 0 {name=l9 lab=cx}
+C {devices/lab_pin.sym} 700 -400 0 0 {name=l10 lab=cb}
 C {devices/lab_pin.sym} 740 -370 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 740 -400 0 0 {name=l12 lab=vss}
-T {reference for tails, u_off and sink, w 2 l 1 per 10 ua} 760 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -400 0 0 {name=M4 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -430 0 0 {name=l13 lab=t1}
-C {devices/lab_pin.sym} 960 -400 0 0 {name=l14 lab=nb}
-C {devices/lab_pin.sym} 1000 -370 0 0 {name=l15 lab=vss}
+T {vgs reference, wide for weak inversion} 760 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -400 0 0 {name=M4 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=l13 lab=cy}
+C {devices/lab_pin.sym} 960 -400 0 0 {name=l14 lab=cx}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=l15 lab=cb}
 C {devices/lab_pin.sym} 1000 -400 0 0 {name=l16 lab=vss}
-T {120 ua, 60 ua per input device} 1020 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -400 0 0 {name=M5 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -430 0 0 {name=l17 lab=t2}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l18 lab=nb}
-C {devices/lab_pin.sym} 1260 -370 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1260 -400 0 0 {name=l20 lab=vss}
-T {120 ua} 1280 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=M6 L=1 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -430 0 0 {name=l21 lab=t3}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l22 lab=nb}
-C {devices/lab_pin.sym} 1520 -370 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1520 -400 0 0 {name=l24 lab=vss}
-T {80 ua, o3 slews on it at the timing edge} 1540 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=M7 L=0.2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -210 0 0 {name=l25 lab=o1n}
-C {devices/lab_pin.sym} 180 -180 0 0 {name=l26 lab=inp}
-C {devices/lab_pin.sym} 220 -150 0 0 {name=l27 lab=t1}
-C {devices/lab_pin.sym} 220 -180 0 0 {name=l28 lab=vss}
-T {nfet pair at 1.1 v, moderate inversion, gm1 1.0 ms} 240 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -180 0 0 {name=M8 L=0.2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -210 0 0 {name=l29 lab=o1p}
-C {devices/lab_pin.sym} 440 -180 0 0 {name=l30 lab=inn}
-C {devices/lab_pin.sym} 480 -150 0 0 {name=l31 lab=t1}
-C {devices/lab_pin.sym} 480 -180 0 0 {name=l32 lab=vss}
-T {matches m7} 500 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -180 0 0 {name=R1 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 -210 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 720 -150 0 0 {name=l34 lab=o1n}
-C {devices/lab_pin.sym} 700 -180 0 0 {name=l35 lab=vss}
-T {8.4 kohm, 0.5 v drop keeps the next pair saturated at slow} 760 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 980 -180 0 0 {name=R2 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 -210 0 0 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 980 -150 0 0 {name=l37 lab=o1p}
-C {devices/lab_pin.sym} 960 -180 0 0 {name=l38 lab=vss}
-T {matches r1} 1020 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -180 0 0 {name=M9 L=9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -210 0 0 {name=l39 lab=o1p}
-C {devices/lab_pin.sym} 1220 -180 0 0 {name=l40 lab=nb}
-C {devices/lab_pin.sym} 1260 -150 0 0 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 1260 -180 0 0 {name=l42 lab=vss}
-T {u_off = i/gm1 = 1.6 mv, w matches m3 so the ratio tracks} 1280 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=M10 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -210 0 0 {name=l43 lab=o2n}
-C {devices/lab_pin.sym} 1480 -180 0 0 {name=l44 lab=o1p}
-C {devices/lab_pin.sym} 1520 -150 0 0 {name=l45 lab=t2}
-C {devices/lab_pin.sym} 1520 -180 0 0 {name=l46 lab=vss}
-T {second stage, gain 5} 1540 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M11 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 10 0 0 {name=l47 lab=o2p}
-C {devices/lab_pin.sym} 180 40 0 0 {name=l48 lab=o1n}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l49 lab=t2}
-C {devices/lab_pin.sym} 220 40 0 0 {name=l50 lab=vss}
-T {matches m10} 240 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 40 0 0 {name=R3 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 10 0 0 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 460 70 0 0 {name=l52 lab=o2n}
-C {devices/lab_pin.sym} 440 40 0 0 {name=l53 lab=vss}
-T {same drop as r1} 500 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R4 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 10 0 0 {name=l54 lab=vdd}
-C {devices/lab_pin.sym} 720 70 0 0 {name=l55 lab=o2p}
-C {devices/lab_pin.sym} 700 40 0 0 {name=l56 lab=vss}
-T {matches r3} 760 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M12 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 10 0 0 {name=l57 lab=mir}
-C {devices/lab_pin.sym} 960 40 0 0 {name=l58 lab=o2p}
-C {devices/lab_pin.sym} 1000 70 0 0 {name=l59 lab=t3}
-C {devices/lab_pin.sym} 1000 40 0 0 {name=l60 lab=vss}
-T {l 0.3 for gain} 1020 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M13 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 10 0 0 {name=l61 lab=o3}
-C {devices/lab_pin.sym} 1220 40 0 0 {name=l62 lab=o2n}
-C {devices/lab_pin.sym} 1260 70 0 0 {name=l63 lab=t3}
-C {devices/lab_pin.sym} 1260 40 0 0 {name=l64 lab=vss}
-T {matches m12, pulls o3 down at the timing edge} 1280 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 40 0 0 {name=M14 L=0.3 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 70 0 0 {name=l65 lab=mir}
-C {devices/lab_pin.sym} 1480 40 0 0 {name=l66 lab=mir}
-C {devices/lab_pin.sym} 1520 10 0 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1520 40 0 0 {name=l68 lab=vdd}
-T {mirror to single ended, wide so the pair above stays saturated at slow} 1540 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=M15 L=0.3 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 290 0 0 {name=l69 lab=o3}
-C {devices/lab_pin.sym} 180 260 0 0 {name=l70 lab=mir}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 220 260 0 0 {name=l72 lab=vdd}
-T {matches m14} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 260 0 0 {name=M16 L=0.3 W=12 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 290 0 0 {name=l73 lab=o4}
-C {devices/lab_pin.sym} 440 260 0 0 {name=l74 lab=o3}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 480 260 0 0 {name=l76 lab=vdd}
-T {half of m14 against half its current, so it trips at the o3 balance} 500 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=M17 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 230 0 0 {name=l77 lab=o4}
-C {devices/lab_pin.sym} 700 260 0 0 {name=l78 lab=nb}
-C {devices/lab_pin.sym} 740 290 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l80 lab=vss}
-T {20 ua sink, 2 units of m3} 760 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l81 lab=o5}
-C {devices/lab_pin.sym} 960 260 0 0 {name=l82 lab=o4}
-C {devices/lab_pin.sym} 1000 290 0 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 1000 260 0 0 {name=l84 lab=vss}
-T {small inverter} 1020 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 260 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 290 0 0 {name=l85 lab=o5}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l86 lab=o4}
-C {devices/lab_pin.sym} 1260 230 0 0 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} 1260 260 0 0 {name=l88 lab=vdd}
-T {small inverter} 1280 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l89 lab=out}
-C {devices/lab_pin.sym} 1480 260 0 0 {name=l90 lab=o5}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 1520 260 0 0 {name=l92 lab=vss}
-T {half of m21} 1540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=M21 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 510 0 0 {name=l93 lab=out}
-C {devices/lab_pin.sym} 180 480 0 0 {name=l94 lab=o5}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l96 lab=vdd}
-T {drives the flop clock, 70 ps edges} 240 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 480 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 450 0 0 {name=l97 lab=pdb}
-C {devices/lab_pin.sym} 440 480 0 0 {name=l98 lab=pd}
-C {devices/lab_pin.sym} 480 510 0 0 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 480 480 0 0 {name=l100 lab=vss}
-T {pd inverter} 500 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 480 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 510 0 0 {name=l101 lab=pdb}
-C {devices/lab_pin.sym} 700 480 0 0 {name=l102 lab=pd}
-C {devices/lab_pin.sym} 740 450 0 0 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 740 480 0 0 {name=l104 lab=vdd}
-T {pd inverter} 760 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 480 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 510 0 0 {name=l105 lab=ib}
-C {devices/lab_pin.sym} 960 480 0 0 {name=l106 lab=pdb}
-C {devices/lab_pin.sym} 1000 450 0 0 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 1000 480 0 0 {name=l108 lab=vdd}
-T {parks ib at vdd in power-down} 1020 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 480 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 450 0 0 {name=l109 lab=nb}
-C {devices/lab_pin.sym} 1220 480 0 0 {name=l110 lab=pd}
-C {devices/lab_pin.sym} 1260 510 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1260 480 0 0 {name=l112 lab=vss}
-T {parks the tails off} 1280 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 510 0 0 {name=l113 lab=o3}
-C {devices/lab_pin.sym} 1480 480 0 0 {name=l114 lab=pdb}
-C {devices/lab_pin.sym} 1520 450 0 0 {name=l115 lab=vdd}
-C {devices/lab_pin.sym} 1520 480 0 0 {name=l116 lab=vdd}
-T {parks o3 high, no path through m13} 1540 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 730 0 0 {name=l117 lab=o4}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l118 lab=pdb}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 220 700 0 0 {name=l120 lab=vdd}
-T {out high in power-down, its idle level} 240 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 700 0 0 {name=Cw1 m=1 value=3f}
-C {devices/lab_pin.sym} 460 670 0 0 {name=l121 lab=o1n}
-C {devices/lab_pin.sym} 460 730 0 0 {name=l122 lab=vss}
-T {wire estimate} 500 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 700 0 0 {name=Cw2 m=1 value=3f}
-C {devices/lab_pin.sym} 720 670 0 0 {name=l123 lab=o1p}
-C {devices/lab_pin.sym} 720 730 0 0 {name=l124 lab=vss}
-T {wire estimate} 760 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 980 700 0 0 {name=Cw3 m=1 value=3f}
-C {devices/lab_pin.sym} 980 670 0 0 {name=l125 lab=o2n}
-C {devices/lab_pin.sym} 980 730 0 0 {name=l126 lab=vss}
-T {wire estimate} 1020 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1240 700 0 0 {name=Cw4 m=1 value=3f}
-C {devices/lab_pin.sym} 1240 670 0 0 {name=l127 lab=o2p}
-C {devices/lab_pin.sym} 1240 730 0 0 {name=l128 lab=vss}
-T {wire estimate} 1280 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 700 0 0 {name=Cw5 m=1 value=3f}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l129 lab=o3}
-C {devices/lab_pin.sym} 1500 730 0 0 {name=l130 lab=vss}
-T {wire estimate} 1540 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 920 0 0 {name=Cw6 m=1 value=2f}
-C {devices/lab_pin.sym} 200 890 0 0 {name=l131 lab=o4}
-C {devices/lab_pin.sym} 200 950 0 0 {name=l132 lab=vss}
-T {wire estimate} 240 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 920 0 0 {name=Cw7 m=1 value=2f}
-C {devices/lab_pin.sym} 460 890 0 0 {name=l133 lab=o5}
-C {devices/lab_pin.sym} 460 950 0 0 {name=l134 lab=vss}
-T {wire estimate} 500 960 0 0 0.2 0.2 {}
+T {lvt follower keeps cy headroom at 1.71 v} 1020 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 -400 0 0 {name=R1 W=0.69 L=116 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 -430 0 0 {name=l17 lab=cb}
+C {devices/lab_pin.sym} 1240 -370 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=l19 lab=vss}
+T {55 kohm, vgs / r1 is 10 ua within 6 % at tt, slow and fast} 1280 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M5 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -370 0 0 {name=l20 lab=cy}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l21 lab=cy}
+C {devices/lab_pin.sym} 1520 -430 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 1520 -400 0 0 {name=l23 lab=vdd}
+T {carries vgs / r1} 1540 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -180 0 0 {name=M6 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l24 lab=nb}
+C {devices/lab_pin.sym} 180 -180 0 0 {name=l25 lab=cy}
+C {devices/lab_pin.sym} 220 -210 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l27 lab=vdd}
+T {copies it into m7} 240 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -180 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -210 0 0 {name=l28 lab=nb}
+C {devices/lab_pin.sym} 440 -180 0 0 {name=l29 lab=nb}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 480 -180 0 0 {name=l31 lab=vss}
+T {tail reference, w 2 l 1 per 10 ua} 500 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -180 0 0 {name=M8 L=1 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 -210 0 0 {name=l32 lab=t1}
+C {devices/lab_pin.sym} 700 -180 0 0 {name=l33 lab=nb}
+C {devices/lab_pin.sym} 740 -150 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 740 -180 0 0 {name=l35 lab=vss}
+T {80 ua, 40 ua per input device} 760 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -180 0 0 {name=M9 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -210 0 0 {name=l36 lab=t2}
+C {devices/lab_pin.sym} 960 -180 0 0 {name=l37 lab=nb}
+C {devices/lab_pin.sym} 1000 -150 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 1000 -180 0 0 {name=l39 lab=vss}
+T {120 ua} 1020 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -180 0 0 {name=M10 L=1 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -210 0 0 {name=l40 lab=t3}
+C {devices/lab_pin.sym} 1220 -180 0 0 {name=l41 lab=nb}
+C {devices/lab_pin.sym} 1260 -150 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1260 -180 0 0 {name=l43 lab=vss}
+T {80 ua, o3 slews on it at the timing edge} 1280 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=M11 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -210 0 0 {name=l44 lab=o1n}
+C {devices/lab_pin.sym} 1480 -180 0 0 {name=l45 lab=inp}
+C {devices/lab_pin.sym} 1520 -150 0 0 {name=l46 lab=t1}
+C {devices/lab_pin.sym} 1520 -180 0 0 {name=l47 lab=vss}
+T {24 um2 for about 1 mv offset sigma, each um2 adds 7 ff on the inputs} 1540 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M12 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 10 0 0 {name=l48 lab=o1p}
+C {devices/lab_pin.sym} 180 40 0 0 {name=l49 lab=inn}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l50 lab=t1}
+C {devices/lab_pin.sym} 220 40 0 0 {name=l51 lab=vss}
+T {matches m11} 240 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 40 0 0 {name=R2 W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 10 0 0 {name=l52 lab=vdd}
+C {devices/lab_pin.sym} 460 70 0 0 {name=l53 lab=o1n}
+C {devices/lab_pin.sym} 440 40 0 0 {name=l54 lab=vss}
+T {12.5 kohm, its pole at o1 sets most of b} 500 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3 W=1.41 L=53.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 10 0 0 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 720 70 0 0 {name=l56 lab=o1p}
+C {devices/lab_pin.sym} 700 40 0 0 {name=l57 lab=vss}
+T {3 % above r2: u_off = 0.03 i / gm of m11, which follows kt/q as b does} 760 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M33 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 10 0 0 {name=l58 lab=o1p}
+C {devices/lab_pin.sym} 960 40 0 0 {name=l59 lab=inp}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=l60 lab=o1p}
+C {devices/lab_pin.sym} 1000 40 0 0 {name=l61 lab=vss}
+T {half of m11, source on drain, cancels its gate-drain charge on the input} 1020 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M34 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 10 0 0 {name=l62 lab=o1n}
+C {devices/lab_pin.sym} 1220 40 0 0 {name=l63 lab=inn}
+C {devices/lab_pin.sym} 1260 70 0 0 {name=l64 lab=o1n}
+C {devices/lab_pin.sym} 1260 40 0 0 {name=l65 lab=vss}
+T {matches m33} 1280 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M13 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 10 0 0 {name=l66 lab=o2n}
+C {devices/lab_pin.sym} 1480 40 0 0 {name=l67 lab=o1p}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=l68 lab=t2}
+C {devices/lab_pin.sym} 1520 40 0 0 {name=l69 lab=vss}
+T {second pair, 8 um2, its offset divided by a gain of 9} 1540 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M14 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l70 lab=o2p}
+C {devices/lab_pin.sym} 180 260 0 0 {name=l71 lab=o1n}
+C {devices/lab_pin.sym} 220 290 0 0 {name=l72 lab=t2}
+C {devices/lab_pin.sym} 220 260 0 0 {name=l73 lab=vss}
+T {matches m13} 240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 260 0 0 {name=R4 W=1.41 L=35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 230 0 0 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 460 290 0 0 {name=l75 lab=o2n}
+C {devices/lab_pin.sym} 440 260 0 0 {name=l76 lab=vss}
+T {8.4 kohm, 0.5 v drop keeps the next pair saturated at slow} 500 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R5 W=1.41 L=35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 230 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 720 290 0 0 {name=l78 lab=o2p}
+C {devices/lab_pin.sym} 700 260 0 0 {name=l79 lab=vss}
+T {matches r4} 760 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M15 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l80 lab=mir}
+C {devices/lab_pin.sym} 960 260 0 0 {name=l81 lab=o2p}
+C {devices/lab_pin.sym} 1000 290 0 0 {name=l82 lab=t3}
+C {devices/lab_pin.sym} 1000 260 0 0 {name=l83 lab=vss}
+T {l 0.3 for gain} 1020 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=M16 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 230 0 0 {name=l84 lab=o3}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=l85 lab=o2n}
+C {devices/lab_pin.sym} 1260 290 0 0 {name=l86 lab=t3}
+C {devices/lab_pin.sym} 1260 260 0 0 {name=l87 lab=vss}
+T {matches m15, pulls o3 down at the timing edge} 1280 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 260 0 0 {name=M17 L=0.3 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 290 0 0 {name=l88 lab=mir}
+C {devices/lab_pin.sym} 1480 260 0 0 {name=l89 lab=mir}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1520 260 0 0 {name=l91 lab=vdd}
+T {mirror to single ended, wide so the pair stays saturated at slow} 1540 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=M18 L=0.3 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 510 0 0 {name=l92 lab=o3}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l93 lab=mir}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l95 lab=vdd}
+T {matches m17} 240 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 480 0 0 {name=M19 L=0.3 W=12 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 510 0 0 {name=l96 lab=o4}
+C {devices/lab_pin.sym} 440 480 0 0 {name=l97 lab=o3}
+C {devices/lab_pin.sym} 480 450 0 0 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 480 480 0 0 {name=l99 lab=vdd}
+T {half of m17 against half its current, so it trips at the o3 balance} 500 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=M20 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 450 0 0 {name=l100 lab=o4}
+C {devices/lab_pin.sym} 700 480 0 0 {name=l101 lab=nb}
+C {devices/lab_pin.sym} 740 510 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 740 480 0 0 {name=l103 lab=vss}
+T {20 ua sink, 2 units of m7} 760 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 480 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 450 0 0 {name=l104 lab=o5}
+C {devices/lab_pin.sym} 960 480 0 0 {name=l105 lab=o4}
+C {devices/lab_pin.sym} 1000 510 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 1000 480 0 0 {name=l107 lab=vss}
+T {small inverter} 1020 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 480 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 510 0 0 {name=l108 lab=o5}
+C {devices/lab_pin.sym} 1220 480 0 0 {name=l109 lab=o4}
+C {devices/lab_pin.sym} 1260 450 0 0 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 1260 480 0 0 {name=l111 lab=vdd}
+T {small inverter} 1280 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 450 0 0 {name=l112 lab=out}
+C {devices/lab_pin.sym} 1480 480 0 0 {name=l113 lab=o5}
+C {devices/lab_pin.sym} 1520 510 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1520 480 0 0 {name=l115 lab=vss}
+T {half of m24} 1540 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 730 0 0 {name=l116 lab=out}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l117 lab=o5}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l119 lab=vdd}
+T {drives the flop clock, 70 ps edges} 240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 700 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 670 0 0 {name=l120 lab=pdb}
+C {devices/lab_pin.sym} 440 700 0 0 {name=l121 lab=pd}
+C {devices/lab_pin.sym} 480 730 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l123 lab=vss}
+T {pd inverter} 500 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 700 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 730 0 0 {name=l124 lab=pdb}
+C {devices/lab_pin.sym} 700 700 0 0 {name=l125 lab=pd}
+C {devices/lab_pin.sym} 740 670 0 0 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 740 700 0 0 {name=l127 lab=vdd}
+T {pd inverter} 760 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 700 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 730 0 0 {name=l128 lab=ib}
+C {devices/lab_pin.sym} 960 700 0 0 {name=l129 lab=pdb}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 1000 700 0 0 {name=l131 lab=vdd}
+T {parks ib at vdd in power-down} 1020 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 700 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 670 0 0 {name=l132 lab=cx}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l133 lab=pd}
+C {devices/lab_pin.sym} 1260 730 0 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 1260 700 0 0 {name=l135 lab=vss}
+T {parks the reference off} 1280 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=l136 lab=cy}
+C {devices/lab_pin.sym} 1480 700 0 0 {name=l137 lab=pdb}
+C {devices/lab_pin.sym} 1520 670 0 0 {name=l138 lab=vdd}
+C {devices/lab_pin.sym} 1520 700 0 0 {name=l139 lab=vdd}
+T {parks cy high, m6 off} 1540 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 920 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 890 0 0 {name=l140 lab=nb}
+C {devices/lab_pin.sym} 180 920 0 0 {name=l141 lab=pd}
+C {devices/lab_pin.sym} 220 950 0 0 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 220 920 0 0 {name=l143 lab=vss}
+T {parks the tails off} 240 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 920 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 950 0 0 {name=l144 lab=o3}
+C {devices/lab_pin.sym} 440 920 0 0 {name=l145 lab=pdb}
+C {devices/lab_pin.sym} 480 890 0 0 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} 480 920 0 0 {name=l147 lab=vdd}
+T {parks o3 high, no path through m16} 500 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 920 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 950 0 0 {name=l148 lab=o4}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l149 lab=pdb}
+C {devices/lab_pin.sym} 740 890 0 0 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 740 920 0 0 {name=l151 lab=vdd}
+T {out high in power-down, its idle level} 760 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 980 920 0 0 {name=Cw1 m=1 value=3f}
+C {devices/lab_pin.sym} 980 890 0 0 {name=l152 lab=o1n}
+C {devices/lab_pin.sym} 980 950 0 0 {name=l153 lab=vss}
+T {wire estimate} 1020 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 920 0 0 {name=Cw2 m=1 value=3f}
+C {devices/lab_pin.sym} 1240 890 0 0 {name=l154 lab=o1p}
+C {devices/lab_pin.sym} 1240 950 0 0 {name=l155 lab=vss}
+T {wire estimate} 1280 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 920 0 0 {name=Cw3 m=1 value=3f}
+C {devices/lab_pin.sym} 1500 890 0 0 {name=l156 lab=o2n}
+C {devices/lab_pin.sym} 1500 950 0 0 {name=l157 lab=vss}
+T {wire estimate} 1540 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 1140 0 0 {name=Cw4 m=1 value=3f}
+C {devices/lab_pin.sym} 200 1110 0 0 {name=l158 lab=o2p}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l159 lab=vss}
+T {wire estimate} 240 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 460 1140 0 0 {name=Cw5 m=1 value=3f}
+C {devices/lab_pin.sym} 460 1110 0 0 {name=l160 lab=o3}
+C {devices/lab_pin.sym} 460 1170 0 0 {name=l161 lab=vss}
+T {wire estimate} 500 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1140 0 0 {name=Cw6 m=1 value=2f}
+C {devices/lab_pin.sym} 720 1110 0 0 {name=l162 lab=o4}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l163 lab=vss}
+T {wire estimate} 760 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 980 1140 0 0 {name=Cw7 m=1 value=2f}
+C {devices/lab_pin.sym} 980 1110 0 0 {name=l164 lab=o5}
+C {devices/lab_pin.sym} 980 1170 0 0 {name=l165 lab=vss}
+T {wire estimate} 1020 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 1140 0 0 {name=Cw8 m=1 value=2f}
+C {devices/lab_pin.sym} 1240 1110 0 0 {name=l166 lab=cx}
+C {devices/lab_pin.sym} 1240 1170 0 0 {name=l167 lab=vss}
+T {wire estimate} 1280 1180 0 0 0.2 0.2 {}

@@ -110,15 +110,80 @@ B too small for the offset range
    A faster variant had B of about 0.35 ns*sqrt(mV/ns), which would need U_off of about 0.5 mV, below the
    1 to 3 mV range. A third stage with L = 0.3 um raised B to about 1.1.
 
-Arming comparator offset against the faint pulse (open)
-   In the detector mismatch run, 5 of 30 samples (8 of 30 after the tolerance change below) gave no edge
-   on the 6 uA shot. That shot's first lobe
-   reaches about 36 mV at the comparator inputs against a 22.7 mV arming threshold, and the arming
-   comparator's input pairs (4/0.5 um) and diode loads (3/0.15 um) leave an offset sigma of several mV.
-   Attempt 1 enlarged the input pairs to 16/1 um and the loads to 12/0.5 um (cross-coupled pair 7.2/0.5 um).
-   The slower first stage then armed too late on the 6 uA shot at the slow corner, where the comparator's
-   bias is 6.6 uA, and that shot gave no edge, so the change was taken back. The walk-across-mismatch row
-   stays pending.
+Timing comparator offset across mismatch
+   The first pair (16/0.2 um) and second pair (8/0.15 um) gave about 3.5 mV of offset sigma, and each
+   mV moves the 6 uA crossing by about 0.35 ns, so the detector's walk reached 1004 ps in one of 30
+   mismatch samples. The first pair is 24/1 um and the second 16/0.5 um, which gives 0.98 mV sigma in
+   ``comp_offset`` (30 samples at tt, -0.25 to 4.16 mV about the nominal 2.0 mV). A 32/1 um pair gave
+   0.96 mV but loaded the lattice more, which cost as much slope as it saved offset.
+
+Arming comparator offset against the faint pulse
+   In the detector mismatch run, 8 of 30 samples gave no edge on the 6 uA shot. That shot's first lobe
+   reached about 36 mV at the comparator inputs against a 22.7 mV trip point, and the arming
+   comparator's 4/0.5 um pairs with 3/0.15 um diode loads and cross-coupled feedback left an offset
+   sigma of 14 mV (``comp_offset``, 30 samples). Attempt 1 enlarged the input pairs to 16/1 um and the
+   loads to 12/0.5 um (cross-coupled pair 7.2/0.5 um). The slower first stage then armed too late on
+   the 6 uA shot at the slow corner, where the comparator's bias is 6.6 uA, and that shot gave no edge,
+   so the change was taken back. The comparator is now a differential-difference first stage on
+   res_high_po loads with no positive feedback, followed by a resistor-loaded second stage and a mirror
+   stage as in ``tcomp``. The signal pair is 16/1 um and the reference pair 32/2 um, off the signal
+   nodes. The trip point is 20.1 mV nominal (19.9 to 20.8 mV over the locked corners) with 1.29 mV
+   sigma over 30 samples at tt. The same pairs gave 1.68 mV before the neutralizing devices below
+   changed the order of the draws, so about 1.5 mV is the figure to design with. It arms 4 ns after the
+   6 uA lobe crosses the threshold at the slow corner.
+
+Faint lobe margin at the fast corner (open)
+   The larger input pairs load the lattice through the coupling capacitors, and the 6 uA first lobe
+   at the comparator inputs fell from 37 to 31 mV at tt and to 27 mV at fast. Against the 19.9 mV trip
+   point at fast that leaves 4.6 sigma of a 1.5 mV offset, against 7 sigma at tt and about 9 sigma at
+   slow. A 24/1 um signal pair gave 1.43 mV sigma but 50 fF more input capacitance, which left the same
+   margin in sigma at fast.
+
+Miller capacitance on the lattice
+   With the larger first pairs the comparators' input capacitance changed between the linear and the
+   saturated first stage, and the lattice's own crossing moved with amplitude: the lattice walk over
+   six shots rose from 7.2 to 18.8 ps at tt and from 79 to 143 ps at slow, and the channel walk at
+   slow reached 189 ps. Each first stage now carries cross-coupled neutralizing devices (gate on one
+   input, source and drain on the opposite output, half the pair's width), which cancel the pair's
+   gate-drain overlap. The lattice walk is 6.6 ps at tt and 97 ps at slow, and the input capacitance
+   of both comparators together is 236 fF per input at tt.
+
+U_off not tracking B
+   U_off was 1.47 to 1.73 mV over the locked and crossed corners while B moved from 0.70 to 1.45
+   ns*sqrt(mV/ns). B follows kT/q at a fixed current and falls as the current rises, and the
+   constant-gm current moves by -35 % and +50 % at slow and fast. The comparator now mirrors its
+   currents from a local Vgs/R reference (within 6 % over the locked corners), and U_off comes from a
+   3 % longer load on one side of the first stage, so U_off = 0.03 I / gm of the input pair follows
+   kT/q as B does. With the first stage's pole at o1 setting most of B, U_off / B is 1.22 to 1.28 over
+   the locked corners. At the crossed corners it runs from 0.99 (ff, 85 C, res high) to 1.56 (ss,
+   -40 C, res low), where the Vgs/R current moves by -23 % and +31 %.
+
+Comparator walk at typical (open)
+   With the slower first stage the comparator's delay follows B / sqrt(SR) closely, and the residual
+   between the 6 uA and 60 uA slopes grows with B. The channel walk is 60 ps at tt and 149 ps at slow,
+   against 13 and 40 ps with the first cut's comparators, so the walk row at typical (a stretch row) is
+   missed. A second pair of 8/0.15 um flattens the ramp
+   delays to 37 ps over 3 to 40 mV/ns at tt, but B then follows temperature again (0.78 to 1.56), and
+   U_off / B ran from 1.17 to 1.80 over the locked corners.
+
+Output level at a low input common mode
+   With the inputs 0.35 V below vcm at ss, 1.71 V and -40 C, the arming comparator's signal pair
+   lost its tail and the output stayed low for a 60 mV input. The tail mirrors run at half the current
+   density, so their saturation voltage fits under the pair.
+
+Comparator bench common mode
+   ``tcomp_ramp`` held vcm and the input common mode at 1.1 V, while the bias gives 1.042 V at slow and
+   1.152 V at fast. The inputs now sit on the bias's own ``vcm`` through 3 kOhm, and the reversal
+   sweeps move them over vcm +-0.35 V.
+
+Ramp start replaced by a dc value
+   An ``alter`` of the ramp source's dc value made ngspice start the transient from that value instead
+   of the ramp's first point. The dc runs use a separate source, and the ramp stays at zero for them.
+
+Slow offset sweeps
+   A 0.05 mV dc sweep through the comparators' switching points needed gmin stepping at a quarter of
+   its points and took 90 CPU seconds. ``comp_offset`` and ``tcomp_ramp`` find each switching point by
+   bisection of single operating points, in 9 s.
 
 AC coupling
 -----------

@@ -234,12 +234,12 @@ C {devices/lab_pin.sym} 440 920 0 0 {name=l145 lab=pdb}
 C {devices/lab_pin.sym} 480 890 0 0 {name=l146 lab=vdd}
 C {devices/lab_pin.sym} 480 920 0 0 {name=l147 lab=vdd}
 T {parks o3 high, no path through m16} 500 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 920 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 950 0 0 {name=l148 lab=o4}
-C {devices/lab_pin.sym} 700 920 0 0 {name=l149 lab=pdb}
-C {devices/lab_pin.sym} 740 890 0 0 {name=l150 lab=vdd}
-C {devices/lab_pin.sym} 740 920 0 0 {name=l151 lab=vdd}
-T {out high in power-down, its idle level} 760 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 920 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 890 0 0 {name=l148 lab=o4}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l149 lab=pd}
+C {devices/lab_pin.sym} 740 950 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 740 920 0 0 {name=l151 lab=vss}
+T {out low in power-down: parking it high gave a rising edge that clocked out when en fell in a shot} 760 960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 980 920 0 0 {name=Cw1 m=1 value=3f}
 C {devices/lab_pin.sym} 980 890 0 0 {name=l152 lab=o1n}
 C {devices/lab_pin.sym} 980 950 0 0 {name=l153 lab=vss}

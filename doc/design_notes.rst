@@ -460,6 +460,12 @@ False edge when en falls during a shot
    falling 20 ns into a 60 uA pulse). The wake timer's ``eq`` gate is a NOR3 that also takes ``pd``, so
    both flops are reset within three gates of ``en`` falling, well before ``tim`` rises.
 
+False edge when en falls, at the fast corner
+   With the rebuilt timing comparator, ``tim`` was parked high only 1.5 ns after ``en`` fell at the fast
+   corner, while ``eq`` was still rising through the switch loads, and ``out`` rose for 0.3 ns. The
+   comparator now parks ``tim`` low in power-down, so ``en`` falling can only give a falling clock edge.
+   ``tim`` rises to its idle level when the channel wakes, while ``eq`` still holds both flops reset.
+
 Testbenches
 -----------
 

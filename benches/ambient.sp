@@ -17,7 +17,7 @@ foreach index 0 1 2 3 4 5
   alterparam amp1=$&amp
   alterparam ambient=$&dc
   reset
-  tran 0.1n 640n 0 0.2n
+  tran 0.1n 580n 0 0.5n
   wrdata ambient_$index i(vsense) v(out) i(vambient)
   destroy all
 end
@@ -26,7 +26,7 @@ end
 alterparam amp1=20u
 alterparam ambient=5u
 reset
-tran 0.1n 640n 0 0.2n
+tran 0.1n 580n 0 0.5n
 wrdata settled.txt i(vsense) v(out)
 destroy all
 
@@ -35,7 +35,7 @@ alterparam t_en=99n
 alterparam clear1=0
 alterparam t_pulse1=1.3u
 reset
-tran 0.1n 1.6u 0 0.2n
+tran 0.1n 1.6u 0 0.5n
 wrdata awake.txt i(vsense) v(out) v(en)
 .endc
 .end

@@ -10,7 +10,7 @@ save i(vsense) v(out) v(armed) v(xdut.xdetector.lat_p) v(xdut.xdetector.lat_n)
 foreach amp 6u 9.5u 15u 24u 38u 60u
   alterparam amp1=$amp
   reset
-  tran 0.1n 640n 0 0.2n
+  tran 0.1n 580n 0 0.2n
   let lattice = v(xdut.xdetector.lat_p) - v(xdut.xdetector.lat_n)
   wrdata timed_$amp i(vsense) v(out) v(armed) lattice
   destroy all
@@ -18,7 +18,7 @@ end
 
 alterparam amp1=1.5u
 reset
-tran 0.1n 640n 0 0.2n
+tran 0.1n 580n 0 0.2n
 let lattice = v(xdut.xdetector.lat_p) - v(xdut.xdetector.lat_n)
 wrdata quiet_1.5u.txt i(vsense) v(out) v(armed) lattice
 .endc

@@ -39,7 +39,7 @@ save i(vsense) v(out)
 foreach index 1 2 3 4 5 6
   alterparam shot=$index
   reset
-  tran 0.1n 640n 0 0.5n
+  tran 0.1n 580n 0 1n
   wrdata timed_$index i(vsense) v(out)
   destroy all
 end

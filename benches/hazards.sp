@@ -13,7 +13,7 @@ alterparam t_pulse1=400n
 alterparam clear1_on=200n
 alterparam clear1_off=550n
 reset
-tran 0.1n 3u 0 0.5n
+tran 0.1n 3u 0 1n
 wrdata clear_late.txt i(vsense) v(out)
 destroy all
 
@@ -33,7 +33,7 @@ destroy all
 alterparam amp1=60u
 alterparam t_pulse1=$early_time
 reset
-tran 0.1n 3.5u 0 0.5n
+tran 0.1n 3.5u 0 1n
 wrdata early_pulse.txt i(vsense) v(out)
 destroy all
 
@@ -48,7 +48,7 @@ alterparam clear2_off=1.4u
 alterparam amp2=1.5u
 alterparam t_pulse2=1.6u
 reset
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 2.2u 0 1n
 wrdata tail_arm.txt i(vsense) v(out)
 destroy all
 
@@ -64,7 +64,7 @@ alterparam amp2=0
 alterparam amp1=6u
 alterparam t_pulse1=320n
 reset
-tran 0.1n 640n 0 0.2n
+tran 0.1n 580n 0 0.2n
 wrdata fresh.txt i(vsense) v(out)
 destroy all
 
@@ -72,20 +72,20 @@ destroy all
 alterparam amp1=60u
 alterparam t_en_off=340n
 reset
-tran 0.1n 640n 0 0.2n
+tran 0.1n 580n 0 0.2n
 wrdata en_fall.txt i(vsense) v(out)
 destroy all
 
 * overload, against the 60 ua shot
 alterparam t_en_off=1
 reset
-tran 0.1n 640n 0 0.2n
+tran 0.1n 580n 0 0.2n
 wrdata strong.txt i(vsense) v(out)
 destroy all
 
 alterparam amp1=75u
 reset
-tran 0.1n 640n 0 0.2n
+tran 0.1n 580n 0 0.2n
 wrdata overload.txt i(vsense) v(out)
 .endc
 .end

@@ -10,7 +10,7 @@ save i(vsense) v(out) v(en)
 * settled reference: en high from the operating point, clear pulsed first
 alterparam amp1=20u
 reset
-tran 0.1n 640n 0 0.5n
+tran 0.1n 580n 0 1n
 wrdata settled.txt i(vsense) v(out) v(en)
 destroy all
 
@@ -25,7 +25,7 @@ foreach after 0.2 0.4 0.6 0.8 1.0 1.2 1.4 2.0
   alterparam amp1=20u
   alterparam t_pulse1=$&start
   reset
-  tran 0.1n $&stop 0 0.5n
+  tran 0.1n $&stop 0 1n
   wrdata wake_$after i(vsense) v(out) v(en)
   destroy all
 end

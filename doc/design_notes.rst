@@ -66,6 +66,16 @@ Slower large-signal response after the headroom repair (open)
    the second stage at its old width the walk was 89.0 ps, and with the old input pair 100.9 ps, so no
    single change accounts for it. The row stays pending.
 
+Lattice crossing walk split by block (open)
+   Scratch runs at slow split the lattice crossing walk (``linear_walk``, 128.8 ps in the channel
+   bench) by passing the recorded preamplifier and post amplifier outputs through an ideal all-pass
+   lattice in Python. The preamplifier's output alone gives 9 ps, the post amplifier's output 59 ps (29 ps
+   with its sizing before the crossed-corner repair), and the real lattice with the comparators attached
+   113 ps, against 71 ps with ``tcomp`` replaced by a 20 fF load. The row therefore measures more than the
+   preamplifier's large-signal share: the post amplifier's large-signal response and the timing
+   comparator's amplitude-dependent input capacitance on the lattice nodes take most of it. Neither is
+   mended yet, and the row stays pending with its figure.
+
 Interleaved gate contacts
    The generator contacts the gates of a multi-finger device from alternate sides when L is below
    0.26 um, so the second stage (L = 0.25 um) came out of extraction as three devices with floating
@@ -449,6 +459,58 @@ Bypass gates too weak at the slow corner
    difference and the memory-after-clear shift reached 70 ps. The gates are 16 um PMOS and 4 um NMOS
    (as fingers), which halved the residue. The post amplifier's own recovery from the kick now sets
    the rest.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the corners that the specification's ranges allow
+beyond the three locked ones: ss at 1.71 V and 85 C with resistors and capacitors high (ss_hot), ff at
+1.89 V and -40 C with them low (ff_cold), ff at 1.71 V and 85 C with them low (ff_hot_low), sf and fs at
+1.8 V and 27 C, and the passives against the transistors (ss_rc_low: ss, 1.71 V, -40 C, low; ff_rc_high:
+ff, 1.89 V, 85 C, high). Every figure below is from the schematic with the preamplifier extracted, made
+with ``signoff sim corners/crossed.toml BENCH --corner NAME`` at each corner's own supply and temperature.
+
+Block benches, from the runs after each block's last change:
+
+===============  ==========================================================================================
+block            figures over the seven crossed corners
+===============  ==========================================================================================
+bias             start-up 0.23 to 0.40 us, every output in its window (``bias_start``, before the
+                 comparator change)
+preamplifier     headroom at least 81.4 mV (ss_rc_low), bandwidth at least 11.9 MHz (ff_rc_high), phase
+                 margin at least 91.5 deg differential and 65.3 deg common-mode (ff_hot_low)
+                 (``preamp_ac``, ``preamp_loop``)
+post amplifier   linearity 0.78 to 4.28 % and headroom 6.5 to 80.9 mV, listed per corner in the Post
+                 amplifier section (``postamp_dc``, input common mode 1.1 V); five corners miss 2 % and
+                 three miss 25 mV, and they stay listed in ``signoff/pending``
+comparators      no output reversal, U_off 1.83 to 2.22 mV, arming trip 19.8 to 20.6 mV, U_off / B 0.99
+                 to 1.56 (``tcomp_ramp``, ``comp_offset``); the ratio leaves the locked corners' band at
+                 four corners and is listed in ``signoff/pending``
+===============  ==========================================================================================
+
+Whole channel, with the netlists of commit cb71630 (``signoff sim corners/crossed.toml channel power wake
+ambient hazards --corner ss_hot,ff_cold,ff_hot_low,sf,fs,ss_rc_low,ff_rc_high``):
+
+==========  =======  =========  ========  ========  =========  ========  =======  =======  ========
+corner      shots    walk (ps)  lattice   wake-up   power      pd (uA)   ambient  ambient  memory
+                                walk      (us)      (mW)                 shift    walk     shift
+==========  =======  =========  ========  ========  =========  ========  =======  =======  ========
+ss_hot      7        165.9      80.5      1.2       6.97       0.015     48.6     97.4     40.8
+ff_cold     7        84.4       8.2       0.6       10.88      0.0008    10.8     67.4     0.3
+ff_hot_low  7        73.8       4.4       0.8       8.42       0.71      15.0     31.4     1.3
+sf          7        55.2       35.5      0.8       8.14       0.0008    31.7     65.4     7.7
+fs          7        118.7      42.6      1.0       9.11       0.095     26.0     68.6     6.4
+ss_rc_low   7        90.7       39.0      0.6       10.92      0.0003    16.5     62.4     2.1
+ff_rc_high  7        70.4       81.0      1.2       6.88       0.82      70.5     89.3     23.4
+==========  =======  =========  ========  ========  =========  ========  =======  =======  ========
+
+Walks and shifts are in ps. Every corner gave seven correct shots, walk within 200 ps and wake-up within
+2 us. That run still had the timing comparator parking ``tim`` high in power-down, and the ``en_fall``
+hazard gave a false edge at ff_hot_low, fs and ff_rc_high. After the parking change the hazards bench was
+run again at those three corners at commit 931cb7e and gave no false edge (overload shift 33, 53 and
+168 ps). The other four corners gave no false edge in the first run. The overload shot moved by 4.6 to
+361 ps (361 ps at ss_hot). Active power is judged at typical only, and reaches 10.9 mW at ff_cold and
+ss_rc_low.
 
 Logic
 -----

@@ -538,11 +538,12 @@ Start-up judged against a dead bias
 
 CPU time of the long shots
    Each whole-channel shot ran 700 ns at a 0.1 ns step limit, and the wake bench ran ten shots of up to
-   2.4 us. Against a 0.1 ns limit, a 0.2 ns limit moved single delays by under 1 ps and a 0.5 ns limit
-   by under 4 ps at tt, for 37 and 67 % less CPU time. Channel, hazard and ambient shots use 0.2 ns,
-   the mismatch and wake shots 0.5 ns. Shots start 210 ns after ``clear`` falls instead of 180 ns, and
-   records end 640 ns after the start. The wake grid keeps 0.2 us steps to 1.4 us and then jumps to
-   2.0 us.
+   2.4 us. Against a 0.1 ns limit, a 0.2 ns limit moved single delays by under 1 ps, a 0.5 ns limit by
+   under 4 ps and a 1 ns limit by under 13 ps at tt, for 37, 67 and 73 % less CPU time, and two detector
+   mismatch samples gave the same walk within 1 ps at 1 ns as at 0.5 ns. The channel and the timed
+   hazard shots use 0.2 ns, the ambient shots 0.5 ns, and the mismatch, wake and long hazard runs 1 ns.
+   Shots start 210 ns after ``clear`` falls instead of 180 ns, and records end at 580 ns, 250 ns after
+   the pulse. The wake grid keeps 0.2 us steps to 1.4 us and then jumps to 2.0 us.
 
 Timestep error in the delays
    With ngspice's default relative tolerance and a 0.1 ns step limit, single delays at typical moved by up

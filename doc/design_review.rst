@@ -174,9 +174,9 @@ of the rows named here are in the README's results table, which names the run th
    * - D11
      - CI took 148 CPU minutes on an 8-core machine, 85 of them in ``detector_mc``.
      - major
-     - Shots start 210 ns after ``clear`` and end at 640 ns, step limits of 0.2 ns (channel, hazards,
-       ambient) and 0.5 ns (mismatch, wake), checked against 0.1 ns at tt, and a wake grid that jumps
-       from 1.4 to 2.0 us.
+     - Shots start 210 ns after ``clear`` and records end at 580 ns, with step limits of 0.2 ns (channel,
+       timed hazard shots), 0.5 ns (ambient) and 1 ns (mismatch, wake, the long hazard runs), checked
+       against 0.1 ns at tt, and a wake grid that jumps from 1.4 to 2.0 us.
      - The CI table in the README, with the ratio to the first channel's run on the same machine.
    * - D12
      - A few uA of DC photodiode current moved the 6 uA shot by about 2 ns, because the equalize short

@@ -73,8 +73,25 @@ Lattice crossing walk split by block (open)
    with its sizing before the crossed-corner repair), and the real lattice with the comparators attached
    113 ps, against 71 ps with ``tcomp`` replaced by a 20 fF load. The row therefore measures more than the
    preamplifier's large-signal share: the post amplifier's large-signal response and the timing
-   comparator's amplitude-dependent input capacitance on the lattice nodes take most of it. Neither is
-   mended yet, and the row stays pending with its figure.
+   comparator's amplitude-dependent input capacitance on the lattice nodes take most of it.
+
+   Three attempts were run at slow on scratch netlists of commit ea231b6 (``signoff sim`` of a copy of
+   the channel bench that also saves the preamplifier and post amplifier outputs), against 128.8 ps:
+
+   ==========================================================  ==================  ====================
+   attempt                                                     lattice walk (ps)   post amplifier part
+   ==========================================================  ==================  ====================
+   lattice at half impedance (two 1 pF units, 40 kOhm)         114.3               67.9 ps
+   post amplifier with its sizing before the crossed corners   97.8                29.6 ps
+   the same, and the timing comparator's first pair halved     84.3                27.3 ps
+   ==========================================================  ==================  ====================
+
+   None reaches 40 ps, and each undoes a repair that holds now (the crossed-corner headroom of the post
+   amplifier, or the comparator's offset sigma), so none was kept. What is left with the smaller pair
+   comes from the arming comparator's input capacitance, the kit resistors' and capacitors' own
+   nonlinearity (about 20 ps against an ideal lattice in an earlier run) and the post amplifier. Closing
+   the row needs the comparators isolated from the lattice nodes, which is a change of architecture.
+   The row stays pending with its figure.
 
 Interleaved gate contacts
    The generator contacts the gates of a multi-finger device from alternate sides when L is below

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module ariel_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -43,7 +45,7 @@ module ariel_ctrl (
 
     // a programmed length of zero is served as one period
     function automatic logic [7:0] last_cycle(input logic [7:0] cycles);
-        return (cycles == 8'd0) ? 8'd0 : cycles - 8'd1;
+        last_cycle = (cycles == 8'd0) ? 8'd0 : cycles - 8'd1;
     endfunction
 
     // synchroniser, with the window flag delayed alongside it

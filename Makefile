@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist deps layout picture channel pulses test signoff clean
+.PHONY: all netlist deps layout picture channel pulses test rtl logic flow signoff clean
 
 all: netlist
 
@@ -51,6 +51,21 @@ pulses: netlist layout deps
 
 test: netlist deps
 	$(PYTHON) -m pytest -q tests
+
+# the controller's testbench and reset test
+LOGIC_BENCHES := ariel_ctrl_tb ariel_ctrl_reset_tb
+
+rtl: $(LOGIC_BENCHES:%=build/logic/%.vvp)
+
+build/logic/%.vvp: benches/logic/%.sv rtl/ariel_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ rtl/ariel_ctrl.sv $<
+
+logic:
+	sh benches/logic/run.sh
+
+flow:
+	sh flow/run.sh
 
 signoff: netlist deps
 	signoff run $(CONFIG)

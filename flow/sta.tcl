@@ -1,4 +1,4 @@
-# one Liberty corner on the routed database, parasitics extracted with that corner's rules
+# inputs
 foreach name {ODB SDC LIBERTY RC_RULES CORNER SPEF} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "sta: $name is not set"
@@ -13,6 +13,7 @@ foreach name {ODB SDC LIBERTY RC_RULES} {
 }
 set corner $::env(CORNER)
 
+# one corner, extracted with its own rules
 read_db $::env(ODB)
 read_liberty $::env(LIBERTY)
 read_sdc $::env(SDC)

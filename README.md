@@ -91,7 +91,8 @@ by hand, are recorded in `doc/design_notes.rst`.
 
 ## Use
 
-The project needs ngspice, xschem, Magic and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and
+The project needs ngspice, xschem, Magic and KLayout, Icarus Verilog, Yosys and OpenROAD with its flow
+scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), and
 `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the
 specification, and only a last line of `SIGNOFF PASS` is signed off. Python 3.11 runs the measurement code
 and the tests, and `make channel` and `make test` install the packages of `requirements.txt` themselves.
@@ -104,9 +105,12 @@ On a fresh machine:
 | `make layout` | draws the preamplifier core in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
 | `make picture` | writes `doc/preamp_layout.png` from the drawn core with KLayout |
 | `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/`, through `signoff sim` with the extracted preamplifier |
+| `make rtl` | compiles the controller's testbench and reset test with Icarus into `build/logic/` |
+| `make logic` | runs both and prints `failures` and `unknown_outputs` |
+| `make flow` | runs the controller through the OpenROAD flow and prints its slack and route figures |
 | `make signoff` | runs `signoff run signoff/ariel.toml`, every bench at every corner |
 
-`.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, runs `make test`,
+`.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, runs `make test`, compiles the controller's testbenches (`make rtl`),
 runs `signoff run` on `signoff/ariel.toml` and `signoff/preamp.toml`, and prints `signoff/pending`. It
 fails on a verdict of SIGNOFF FAIL or ERROR from either.
 
@@ -131,6 +135,121 @@ capacitors against the transistors) are kept in `corners/crossed.toml` and run b
 The 200 ns after `clear` lets the charge injected by the equalize gates die away; a shot sooner than that
 can move by tens of ps.
 
+## Shot controller
+
+`rtl/ariel_ctrl.sv` runs one shot of the channel at a time on the sensor's 50 MHz clock. A request raises
+`en`, waits the programmed wake time, pulses `clear`, opens the listen window, judges `out` through a
+two-flop synchroniser, reports hit or miss with `done` and lowers `en`. `en` and `clear` drive the channel
+directly, so each is the output of its own flop and cannot glitch. Every flop is reset by `rst_n`, and the
+RTL has no initial values.
+
+| port | direction | width | function |
+| --- | --- | --- | --- |
+| clk | input | 1 | 50 MHz sensor clock |
+| rst_n | input | 1 | asynchronous reset, active low; must be released synchronously to `clk` |
+| request | input | 1 | shot request, synchronous to `clk`, sampled on every rising edge |
+| wake_cycles | input | 8 | wake time W in clock periods, taken with the request |
+| listen_cycles | input | 8 | listen window L in clock periods, taken with the request |
+| out | input | 1 | the channel's timing output, asynchronous |
+| en | output | 1 | channel enable |
+| clear | output | 1 | channel clear |
+| busy | output | 1 | a shot is running or a request is held |
+| done | output | 1 | high for one period when the result is valid |
+| hit | output | 1 | result, valid with `done` and held until the next `done` |
+
+| register | width | function |
+| --- | --- | --- |
+| state | 3 | idle, wake, clear, listen or drain |
+| count | 8 | periods left in the present state |
+| listen_last | 8 | L - 1 of the running shot |
+| recovery | 6 | periods left before the next `clear` may rise |
+| held, held_wake, held_listen | 1, 8, 8 | the request held during a shot, with its two lengths |
+| out_meta, out_sync | 1, 1 | synchroniser on `out` |
+| out_last | 1 | previous synchronised sample, for the rising edge |
+| sampled_in_window, judged_in_window | 1, 1 | window flag, delayed alongside the synchroniser |
+| seen | 1 | a rising edge was judged inside the window |
+| en, clear, busy, done, hit | 1 each | the outputs |
+
+### Timing
+
+The rising edge of `clk` that samples a request also raises `en`. The shot then runs as below, with W and
+L taken as 1 where they are programmed as 0.
+
+| interval | periods | at 50 MHz |
+| --- | --- | --- |
+| `en` rising to `clear` rising (wake) | W, longer while the recovery runs | 20 ns to 5.1 us |
+| `clear` high | 6 | 120 ns |
+| `clear` falling to the end of the window (listen) | L | 20 ns to 5.1 us |
+| end of the window to `done`, with `en` falling on the same edge | 2 | 40 ns |
+| end of the window to the next `clear` rising (recovery) | at least 50 | 1 us |
+| `en` low between two shots | at least 1 | 20 ns |
+
+`clear` lasts 6 periods, one more than the 100 ns that the channel needs, so that unequal rise and fall
+delays on the `clear` net cannot make the pulse shorter than 100 ns. The controller does not enforce the
+channel's own wake-up, which takes 0.8 to 1.0 us from `en` rising. A timed shot needs W of at least 50,
+and smaller values are accepted for test.
+
+The window holds the edges of `out` that come after the clock edge on which `clear` falls and no later than
+the edge L periods after it. `out` is sampled on every edge by `out_meta`, and a hit is a sample of 1 taken
+on one of the L window edges whose previous sample was 0. The window flag is delayed by the same two flops
+as the samples, so the synchroniser's latency moves the judgement but not the window. The two periods of
+drain after the window bring its last sample through the synchroniser before `done`. An `out` that is
+already high when the window opens is therefore a miss, as is an edge in the period after the window.
+An edge within a flop's setup and hold time of the first or last window edge may fall either way.
+
+### Requests and reset
+
+A request during a shot is held one deep, with the `wake_cycles` and `listen_cycles` present at that
+request, and further requests are dropped while one is held. A request in the last period of a shot (the
+period before `done`) is held too. The held request starts one period after `done`, so `en` is low for
+that period, and its `clear` still waits out the 1 us of recovery. A request in the period in which `done`
+is high is taken as in idle and starts on the next edge. `busy` rises with `en` and falls with `done`,
+unless a request is held, in which case it stays high.
+
+`rst_n` clears every flop at once, so `en`, `clear`, `busy`, `done` and `hit` are low during reset. The
+held request and the recovery time are cleared too, so the first shot after a reset can clear the channel
+sooner than 1 us after a window that the reset cut short.
+
+### Verification
+
+`sh benches/logic/run.sh` (the `logic` bench) compiles both testbenches from source with Icarus into
+`build/logic/` and runs them. `benches/logic/ariel_ctrl_tb.sv` checks every output on every cycle against a
+reference model in the testbench, which computes each shot as a schedule of clock edges. A channel model
+drives `out` low while `clear` is high or `en` is low, and raises it at a time drawn from ten plans for
+each shot: no edge, inside the window, in its first or last period, just after it, later, during the wake,
+during `clear`, during the wake and inside the window, and held high through `clear`. Apart from the model,
+the testbench checks hit or miss against the plan, the width of `clear`, `clear` only with `en`, and the
+recovery in time. It covers requests during a shot, on and before the `done` period, held high for back to
+back shots, lengths of 0, 1, 2, 255 and random values, and reset asserted in each of the five states with
+and without a held request, with a fixed seed. Coverage bins that are hit too few times count as
+failures. `benches/logic/ariel_ctrl_reset_tb.sv` starts with every input and flop unknown, asserts reset,
+and counts unknown outputs on every cycle afterwards while it runs shots and asserts reset again with
+unknown inputs.
+
+`sh flow/run.sh` (the `flow` bench) takes the controller through the stock OpenROAD flow scripts on
+sky130hd with `flow/config.mk` and `flow/ariel_ctrl.sdc`, entirely under `build/flow/`, with `OR_SEED` fixed
+and `NUM_CORES` from the environment (2 by default). The flow repairs at the ss_n40C_1v60 and ff_n40C_1v95
+Liberty corners. The script then times the routed database in OpenSTA with one corner loaded at a time
+(`flow/sta.tcl`), with parasitics extracted by OpenRCX from the PDK's max (slow) and min (fast) calibre
+rules, and counts detailed-route violations and unrouted nets. The SDC sets a 20 ns clock, a 5 % derate on
+early and late paths, 8 ns of input and output delay (1 ns and 0 ns minimum), and bounds `out`, which is
+asynchronous, to one period into the synchroniser with no hold check.
+
+| figure | limit | value |
+| --- | --- | --- |
+| mismatching cycles and failed checks of the testbench | 0 | 0 (244,517 cycles, 1,744 shots) |
+| unknown outputs after reset | 0 | 0 |
+| setup slack at slow (ns) | at least 0 | 6.677 |
+| hold slack at slow (ns) | at least 0 | 0.650 |
+| setup slack at fast (ns) | at least 0 | 10.527 |
+| hold slack at fast (ns) | at least 0 | 0.160 |
+| detailed-route violations and unrouted nets | 0 | 0 |
+
+These figures come from `signoff sim signoff/ariel.toml logic --corner tt` and `... flow --corner tt`.
+The planted logic fault (`tests/faults/synchroniser_bypass.patch`) feeds the synchroniser's second flop
+from `out` directly, which judges the window one period late, and the testbench then prints 65,010
+failures.
+
 ## Testbenches and CI time
 
 Each whole-channel shot is its own transient run from the operating point, with `clear` pulsed first and
@@ -152,6 +271,8 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
 | `power` | whole channel, `en` low then high | 11.9 |
 | `detector_mc` | detector replaying the typical post amplifier pulses, one mismatch sample | 39.7 a sample (30 at tt) |
+| `logic` | controller testbench against its model, and reset test, in Icarus | 5.7 |
+| `flow` | controller through the OpenROAD flow, timed at slow and fast | 135.2 (NUM_CORES = 2) |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
 
 A whole `.ci/run` took 58.8 CPU minutes (11.2 minutes of wall time on 8 cores) for commit ea231b6,
@@ -165,7 +286,9 @@ timed side by side on this machine with the `.ci/run` of commit 978d44b, the fir
 | `cells/` | leaf cells, xschem schematics on the PDK's symbols |
 | `spice/` | the `detector` and `ariel_channel` levels, hand-written SPICE |
 | `layout/` | the preamplifier core in Magic Tcl and the script for its picture |
-| `benches/` | ngspice testbenches, one deck a bench |
+| `benches/` | ngspice testbenches, one deck a bench; `benches/logic/` holds the controller's Icarus testbenches |
+| `rtl/` | the shot controller `ariel_ctrl` |
+| `flow/` | the controller's OpenROAD flow script, its configuration, SDC and timing script |
 | `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`) and the pulse writer (`pulses.py`) |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | `corners/` | the crossed corners, run by hand outside CI |

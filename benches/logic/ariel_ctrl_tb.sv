@@ -66,7 +66,7 @@ module ariel_ctrl_tb;
         return low + ($unsigned($random(seed)) % (high - low + 1));
     endfunction
 
-    // a time inside a clock period, kept 0.5 ns clear of both edges
+    // a time within a period; callers keep it at least 0.5 ns from both edges
     function automatic real offset(input real low, input real high);
         return low + (high - low) * pick(0, 1000) / 1000.0;
     endfunction
@@ -384,7 +384,7 @@ module ariel_ctrl_tb;
         step();
     endtask
 
-    // reset is asserted 3 ns after an edge and released 13 ns after an edge
+    // reset is asserted 3 ns after an edge and released in the middle of a later period
     task automatic pulse_reset(input int extra_cycles);
         reset_phases[model_phase()] = reset_phases[model_phase()] + 1;
         if (model_queued) resets_with_request_held = resets_with_request_held + 1;

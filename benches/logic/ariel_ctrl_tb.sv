@@ -66,7 +66,7 @@ module ariel_ctrl_tb;
         return low + ($unsigned($random(seed)) % (high - low + 1));
     endfunction
 
-    // a time within a period; callers keep it at least 0.5 ns from both edges
+    // a time within a period, kept at least 0.5 ns from both edges by its callers
     function automatic real offset(input real low, input real high);
         return low + (high - low) * pick(0, 1000) / 1000.0;
     endfunction

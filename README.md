@@ -247,8 +247,8 @@ asynchronous, to one period into the synchroniser with no hold check.
 
 These figures come from `signoff sim signoff/ariel.toml logic --corner tt` and `... flow --corner tt`.
 The planted logic fault (`tests/faults/synchroniser_bypass.patch`) feeds the synchroniser's second flop
-from `out` directly, which judges the window one period late, and the testbench then prints 65,010
-failures.
+from `out` directly, which judges the window one period late. `signoff run signoff/ariel.toml --only
+faults` reports it caught by `logic_bench` with 65,010 failures.
 
 ## Testbenches and CI time
 
@@ -271,8 +271,8 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
 | `power` | whole channel, `en` low then high | 11.9 |
 | `detector_mc` | detector replaying the typical post amplifier pulses, one mismatch sample | 39.7 a sample (30 at tt) |
-| `logic` | controller testbench against its model, and reset test, in Icarus | 5.7 |
-| `flow` | controller through the OpenROAD flow, timed at slow and fast | 135.2 (NUM_CORES = 2) |
+| `logic` | controller testbench against its model, and reset test, in Icarus | 6.0 |
+| `flow` | controller through the OpenROAD flow, timed at slow and fast | 146.9 (NUM_CORES = 2) |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
 
 A whole `.ci/run` took 58.8 CPU minutes (11.2 minutes of wall time on 8 cores) for commit ea231b6,

@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist deps layout picture channel pulses test signoff clean
+.PHONY: all netlist deps layout rtl picture channel pulses test signoff clean
 
 all: netlist
 
@@ -37,6 +37,15 @@ build/layout/preamp.mag: layout/preamp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@test -s build/layout/preamp.gds || { cat build/layout/magic.log; exit 1; }
 
+# the sequence bench runs this image inside ngspice through d_cosim
+CONTROLLER := rtl/ariel_ctrl.sv
+
+rtl: build/rtl/sequence.vvp
+
+build/rtl/sequence.vvp: benches/sequence_top.sv $(CONTROLLER)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s sequence_top -o $@ benches/sequence_top.sv $(CONTROLLER)
+
 picture: doc/preamp_layout.png
 
 doc/preamp_layout.png: build/layout/preamp.mag layout/picture.py
@@ -52,7 +61,7 @@ pulses: netlist layout deps
 test: netlist deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist deps
+signoff: netlist deps rtl
 	signoff run $(CONFIG)
 
 clean:

@@ -102,11 +102,12 @@ On a fresh machine:
 | `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay and the walk |
 | `make test` | netlists every cell and runs the pytest suite (the test command of CI) |
 | `make layout` | draws the preamplifier core in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
+| `make rtl` | compiles the controller and the top of the `sequence` bench with Icarus into `build/rtl/sequence.vvp` |
 | `make picture` | writes `doc/preamp_layout.png` from the drawn core with KLayout |
 | `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/`, through `signoff sim` with the extracted preamplifier |
 | `make signoff` | runs `signoff run signoff/ariel.toml`, every bench at every corner |
 
-`.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, runs `make test`,
+`.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, compiles the `sequence` bench's Icarus image, runs `make test`,
 runs `signoff run` on `signoff/ariel.toml` and `signoff/preamp.toml`, and prints `signoff/pending`. It
 fails on a verdict of SIGNOFF FAIL or ERROR from either.
 
@@ -151,12 +152,36 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current, and a wake shot on 5 uA | 84.2 |
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
 | `power` | whole channel, `en` low then high | 11.9 |
+| `sequence` | `ariel_ctrl` in Icarus on the whole channel: a 20 uA shot and an empty window | 42.1 |
 | `detector_mc` | detector replaying the typical post amplifier pulses, one mismatch sample | 39.7 a sample (30 at tt) |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
 
 A whole `.ci/run` took 58.8 CPU minutes (11.2 minutes of wall time on 8 cores) for commit ea231b6,
 timed side by side on this machine with the `.ci/run` of commit 978d44b, the first channel, which took
 93.2 CPU minutes: a ratio of 0.63. Both ran from clean clones with an empty HOME, started 11 minutes apart and overlapping for 8 minutes.
+
+### Controller on the channel
+
+The `sequence` bench runs the shot controller `ariel_ctrl` on the whole transistor channel at every corner.
+Icarus simulates the controller inside ngspice through the XSPICE model `d_cosim`, from the image that
+`make rtl` compiles. The image's top, `benches/sequence_top.sv`, joins the controller's ports into one input
+and one output vector, makes the 50 MHz clock, the reset and two requests, and holds the settings: a wake
+time of 60 periods (1.2 us, against the channel's 0.8 to 1.0 us) and a listen window of 30 periods (0.6 us).
+`en` and `clear` reach the channel through sky130_fd_sc_hd__buf_2 cells on the channel's supply, and `out`
+returns through an ADC bridge. The first shot carries a 20 uA pulse 300 ns after `clear` falls and must be
+reported as a hit. The second wakes the channel again from power-down with no pulse and must be a miss.
+`ariel/sequence.py` reads each report as `hit` half a clock period after `done` rises.
+
+| figure | meaning | limit |
+| --- | --- | --- |
+| `wrong_reports` | reports that differ from hit then miss, plus a missing or extra `done` | 0 |
+| `clear_ns` | least width of `clear` at the channel's pin | at least 100 |
+| `pulse_after_clear_ns` | time from `clear` falling to the pulse | at least 200 |
+
+The clock is made in the Icarus image rather than by an XSPICE source, because `d_cosim` advances Icarus at
+every accepted analog step and a bridged clock would add two input events a period. Only hit or miss is
+judged, so the bench runs with a 1 ns step limit. Run alone with `signoff sim` at tt, slow and fast, the
+controller reported hit then miss (`wrong_reports` 0), with `clear` 120 ns wide and the pulse 298 ns after it.
 
 ## Files
 
@@ -165,7 +190,7 @@ timed side by side on this machine with the `.ci/run` of commit 978d44b, the fir
 | `cells/` | leaf cells, xschem schematics on the PDK's symbols |
 | `spice/` | the `detector` and `ariel_channel` levels, hand-written SPICE |
 | `layout/` | the preamplifier core in Magic Tcl and the script for its picture |
-| `benches/` | ngspice testbenches, one deck a bench |
+| `benches/` | ngspice testbenches, one deck a bench, and the Icarus top of the `sequence` bench |
 | `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`) and the pulse writer (`pulses.py`) |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | `corners/` | the crossed corners, run by hand outside CI |

@@ -52,14 +52,20 @@ pulses: netlist layout deps
 test: netlist deps
 	$(PYTHON) -m pytest -q tests
 
-# the controller's testbench and reset test
+# the controller's testbench and reset test, and the image that the sequence bench runs in ngspice
+# through d_cosim
+CONTROLLER := rtl/ariel_ctrl.sv
 LOGIC_BENCHES := ariel_ctrl_tb ariel_ctrl_reset_tb
 
-rtl: $(LOGIC_BENCHES:%=build/logic/%.vvp)
+rtl: $(LOGIC_BENCHES:%=build/logic/%.vvp) build/rtl/sequence.vvp
 
-build/logic/%.vvp: benches/logic/%.sv rtl/ariel_ctrl.sv
+build/logic/%.vvp: benches/logic/%.sv $(CONTROLLER)
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o $@ rtl/ariel_ctrl.sv $<
+	iverilog -g2012 -Wall -o $@ $(CONTROLLER) $<
+
+build/rtl/sequence.vvp: benches/sequence_top.sv $(CONTROLLER)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s sequence_top -o $@ benches/sequence_top.sv $(CONTROLLER)
 
 logic:
 	sh benches/logic/run.sh
@@ -67,7 +73,7 @@ logic:
 flow:
 	sh flow/run.sh
 
-signoff: netlist deps
+signoff: netlist deps rtl
 	signoff run $(CONFIG)
 
 clean:

@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist deps layout picture channel pulses test signoff clean
+.PHONY: all netlist deps layout picture channel pulses model-fit walk-sweep jitter test signoff clean
 
 all: netlist
 
@@ -48,6 +48,21 @@ channel: netlist deps
 
 pulses: netlist layout deps
 	$(PYTHON) -m ariel.pulses
+
+# the model is fitted afresh at typical for each record; the fit's parameters stay in build/model_tt
+MODEL_PARAMETERS := build/model_tt/spec/model_fit/tt/model.json
+
+model-fit: netlist layout deps
+	signoff sim corners/model.toml model_fit --corner tt --out build/model_tt
+	@test -s $(MODEL_PARAMETERS)
+
+walk-sweep: model-fit
+	$(PYTHON) -m ariel.model walk-sweep --parameters $(MODEL_PARAMETERS) --csv doc/walk_sweep.csv \
+	  --png doc/walk_sweep.png --command "make walk-sweep"
+
+jitter: model-fit
+	$(PYTHON) -m ariel.model jitter --parameters $(MODEL_PARAMETERS) --csv doc/jitter.csv \
+	  --png doc/jitter.png --command "make jitter"
 
 test: netlist deps
 	$(PYTHON) -m pytest -q tests

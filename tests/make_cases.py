@@ -1,4 +1,4 @@
-"""Writes the synthetic waveform records in tests/cases/ that test_measure.py reads.
+"""Writes the synthetic records in tests/cases/ that test_measure.py and test_model.py read.
 
 Every signal is piecewise linear and every corner point lies on the time grid, so each crossing is
 known exactly: input pulses cross half their peak at PULSE_START, outputs cross vdd/2 at the delay given.
@@ -116,6 +116,115 @@ def hazard_set(folder, en_fall_edge, strong, overload):
     write(folder / "after_clear.txt", names, [current, step(PULSE_START + 355.25e-9)], end=PULSE_START + 600e-9)
 
 
+# simulator outputs for test_model.py in the form that ngspice writes them, most of them broken on purpose
+MODEL_CASES = {
+    "ac_garbled": """\
+ frequency         pre_re            pre_im           
+ 1.0000000000e+03  9.9941706634e+03 -7.6458271584e-01 
+ 1.0471285481e+03  9.99417q6591e+03 -8.0061638889e-01
+""",
+    "ac_nan": """\
+ frequency         pre_re            pre_im           
+ 1.0000000000e+03  9.9941706634e+03 -7.6458271584e-01 
+ 1.0471285481e+03  nan -8.0061638889e-01 
+""",
+    "ac_truncated": """\
+ frequency         pre_re            pre_im           
+ 1.0000000000e+03  9.9941706634e+03 -7.6458271584e-01 
+""",
+    "ac_short_row": """\
+ frequency         pre_re            pre_im           
+ 1.0000000000e+03  9.9941706634e+03 -7.6458271584e-01 
+ 1.0471285481e+03  9.9941706591e+03
+ 1.0964781961e+03  9.9941706545e+03 -8.3834163120e-01 
+""",
+    "ramp_missing.log": """\
+start_ok = 1
+end_ok = 1
+u_off_mv = 2.0044
+delay_ns 3 = 2.27149
+delay_ns 5 = 2.34976
+delay_ns 10 = 2.34517
+delay_ns 40 = 2.20432
+""",
+    "ramp_no_crossing.log": """\
+start_ok = 1
+end_ok = 1
+u_off_mv = 2.0044
+delay_ns 3 = 2.27149
+delay_ns 5 = 2.34976
+delay_ns 10 = -1
+delay_ns 20 = 2.27901
+delay_ns 40 = 2.20432
+""",
+    "ramp_garbled.log": """\
+start_ok = 1
+end_ok = 1
+u_off_mv = 2.0044
+delay_ns 3 = 2.27149
+delay_ns 5 = 2.34976
+delay_ns 10 = 2.34517
+delay_ns 20 = 2.2790q
+delay_ns 40 = 2.20432
+""",
+    "timestep.log": """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+doAnalyses: TRAN:  Timestep too small; time = 3.2012e-07, timestep = 1.25e-20: trouble with node "xdut.xdetector.cmp_p"
+
+tran simulation(s) aborted
+Note: Simulation executed from .control section 
+""",
+    "vector.log": """\
+No. of Data Rows : 301
+Error: no such vector cmp_re
+Note: Simulation executed from .control section 
+""",
+    "preamp.spice": """\
+* two input devices a side, one of them drawn source first, and the capacitors on the inputs
+.subckt preamp vdd vss inp inn outp outn oap oan ib pd
+X2 tail inn fn vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+X17 tail inp fp vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+X25 fn inn tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.3
+X38 fp inp tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.725
++ pd=5.29 as=1.45 ps=10.58 w=5 l=0.3
+X40 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X46 inn outp sky130_fd_pr__cap_mim_m3_1 l=23 w=23
+X102 inp outn sky130_fd_pr__cap_mim_m3_1 l=23 w=23
+X5 outp cms sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X152 outp inn vss sky130_fd_pr__res_high_po_1p41 l=20.5
+Cw101 inn inp 1.09452e-15
+Cw113 inn vss 20f
+Cw7 fp vss 3f
+.ends
+""",
+    "show_devices": """\
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xpre.x2.msky130_fd_ m.xpre.x17.msky130_fd m.xpre.x25.msky130_fd
+      model xpre.x2:nlowvt_model. xpre.x17:nlowvt_mode xpre.x25:nlowvt_mode
+        cgg           7.65348e-15           7.65349e-15           7.6e-15
+
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xpre.x38.msky130_fd
+      model xpre.x38:nlowvt_mode
+        cgg           7.5e-15
+""",
+    "show_garbled": """\
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xpre.x2.msky130_fd_ m.xpre.x17.msky130_fd
+      model xpre.x2:nlowvt_model. xpre.x17:nlowvt_mode
+        cgg           7.65348e-15           7.6534q-15
+""",
+}
+
+
+def model_set(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in MODEL_CASES.items():
+        comment = "* " if name.endswith(".spice") else "# "
+        (folder / name).write_text(comment + HEADER[2:] + text + "\n")
+
 def main():
     channel_set(CASES / "channel_faint_slow", DELAYS_FAINT_SLOW)
     channel_set(CASES / "channel_strong_slow", DELAYS_STRONG_SLOW)
@@ -160,6 +269,8 @@ def main():
     garbled = good[:40] + [good[40].replace("e-", "x-", 1)] + good[41:]
     (CASES / "garbled" / "timed_6u.txt").parent.mkdir(parents=True, exist_ok=True)
     (CASES / "garbled" / "timed_6u.txt").write_text("".join(garbled))
+
+    model_set(CASES / "model")
 
 
 if __name__ == "__main__":

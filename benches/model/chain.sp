@@ -2,6 +2,7 @@ model chain: whole channel with eq released, small-signal responses and noise at
 .include @HEADER@
 .include @NETLIST@
 .include spice/ariel_channel.spice
+* klu gives wrong .noise results, so the sparse solver is forced
 .options sparse
 
 vsupply vdd_s 0 {vdd}

@@ -1,7 +1,7 @@
-model devices: voltage noise of the preamplifier input devices at their operating point, and the post amplifier's
-+ input noise with the lattice as load
+model devices: voltage noise of the preamplifier input devices, and the post amplifier input noise with the lattice as load
 .include @HEADER@
 .include @NETLIST@
+* klu gives wrong .noise results, so the sparse solver is forced
 .options sparse
 
 * post amplifier driven at the preamplifier's output common mode through noiseless 300 ohm

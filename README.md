@@ -89,6 +89,45 @@ at slow is 128.8 ps against the project's 40 ps. The stretch walk row at typical
 because the larger comparator input pairs that hold the mismatch walk raised B. The crossed corners, run
 by hand, are recorded in `doc/design_notes.rst`.
 
+## Model
+
+`ariel/model.py` computes noise, walk and jitter from block simulations that its command bench (`model`)
+runs at the same corner, and compares its walk with six whole-channel shots on transistors run in the same
+bench. The decks it writes are in `benches/model/`, and every run simulates afresh.
+
+The input-referred noise is the sum of three terms at the post amplifier outputs: the feedback resistors
+(4kT/R of the 10 kOhm transimpedance), the preamplifier input devices' voltage noise shaped by the
+capacitance at each input (photodiode, pad, gates, feedback capacitors and extracted wiring), and the post
+amplifier's input noise. The transimpedance and post amplifier responses come from the `.ac` of the noise
+bench's circuit, the input devices' noise from a `.noise` of copies of those devices at their operating
+point, and the post amplifier's noise from its own `.noise` with the lattice as load. The figure is divided
+as the specification's noise row divides it and is printed beside the `.noise` figure of `benches/noise.sp`,
+run in the same bench.
+
+The signal path takes the 40 ns photodiode pulse through the preamplifier's DC transfer and its normalized
+transimpedance response, the post amplifier's DC transfer and its normalized response, and the response of
+the lattice and coupling with the comparators attached. The responses come from an `.ac` of the whole
+channel with `eq` released, and the DC transfers from a sweep of the photodiode current, so the post
+amplifier's compression moves the crossing. Each shot's delay is t_cross + t_dmin + B / sqrt(SR) - U_off / SR,
+with B and t_dmin fitted to the timing comparator's ramps of 3 to 40 mV/ns and U_off found by bisection, as
+in `tcomp_ramp`. Jitter is sigma_v / SR at the crossing, where sigma_v is the rms noise at the comparator
+inputs from a `.noise` of the whole channel to 1 GHz, and the SNR is the first lobe's peak at the comparator
+inputs over sigma_v.
+
+Figures of `signoff sim signoff/ariel.toml model` at commit 2a8a812:
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| walk agreement with the transistors over six amplitudes (ps) | at most 100 | 22.3 | 38.8 | 47.7 |
+| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.55 | 0.73 | 0.46 |
+| model walk / transistor walk (ps) | | 41.0 / 61.0 | 193.9 / 178.2 | 50.6 / 79.3 |
+| input-referred noise, model / `.noise` (pA/rtHz) | | 8.93 / 8.99 | 8.51 / 8.55 | 9.45 / 9.55 |
+| rms noise at the comparator inputs (mV) | | 0.344 | 0.335 | 0.355 |
+
+The third planted fault, the post amplifier's RS2 drawn 2.85 um wide instead of 1.41 um
+(`tests/faults/postamp_degeneration_width.patch`), is caught by `postamp_gain` (gain 1.99, 2.10 and 1.92 at
+tt, slow and fast on a patched copy) and moves the model's walk at tt from 41.0 to 214.5 ps.
+
 ## Use
 
 The project needs ngspice, xschem, Magic and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and
@@ -104,6 +143,8 @@ On a fresh machine:
 | `make layout` | draws the preamplifier core in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
 | `make picture` | writes `doc/preamp_layout.png` from the drawn core with KLayout |
 | `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/`, through `signoff sim` with the extracted preamplifier |
+| `make walk-sweep` | fits the model afresh at typical (`signoff sim corners/model.toml model_fit`) and writes its walk over 6 to 60 uA in 55 amplitudes to `doc/walk_sweep.csv` and `doc/walk_sweep.png` |
+| `make jitter` | fits the model the same way and writes its jitter sigma against SNR from 5 to 100 to `doc/jitter.csv` and `doc/jitter.png` |
 | `make signoff` | runs `signoff run signoff/ariel.toml`, every bench at every corner |
 
 `.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, runs `make test`,
@@ -152,6 +193,7 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
 | `power` | whole channel, `en` low then high | 11.9 |
 | `detector_mc` | detector replaying the typical post amplifier pulses, one mismatch sample | 39.7 a sample (30 at tt) |
+| `model` | command bench: block simulations for the model, the model, and the six timed shots of the whole channel | 116.1 |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
 
 A whole `.ci/run` took 58.8 CPU minutes (11.2 minutes of wall time on 8 cores) for commit ea231b6,
@@ -165,9 +207,9 @@ timed side by side on this machine with the `.ci/run` of commit 978d44b, the fir
 | `cells/` | leaf cells, xschem schematics on the PDK's symbols |
 | `spice/` | the `detector` and `ariel_channel` levels, hand-written SPICE |
 | `layout/` | the preamplifier core in Magic Tcl and the script for its picture |
-| `benches/` | ngspice testbenches, one deck a bench |
-| `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`) and the pulse writer (`pulses.py`) |
+| `benches/` | ngspice testbenches, one deck a bench, and in `benches/model/` the decks that the model bench completes with its header and netlist |
+| `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`), the pulse writer (`pulses.py`) and the model (`model.py`) |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
-| `corners/` | the crossed corners, run by hand outside CI |
+| `corners/` | the crossed corners, run by hand outside CI, and the typical-only configuration that fits the model for `make walk-sweep` and `make jitter` |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | design review, design notes, the layout picture and the model's walk and jitter records |

@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist deps layout picture channel pulses model-fit walk-sweep jitter test rtl logic flow signoff clean
+.PHONY: all netlist deps layout picture channel pulses model-fit walk-sweep jitter plots datasheet-table test rtl logic flow signoff clean
 
 all: netlist
 
@@ -63,6 +63,19 @@ walk-sweep: model-fit
 jitter: model-fit
 	$(PYTHON) -m ariel.model jitter --parameters $(MODEL_PARAMETERS) --csv doc/jitter.csv \
 	  --png doc/jitter.png --command "make jitter"
+
+# the datasheet's plots, from fresh runs at tt and the model's walk record
+PLOTS := build/plots
+
+plots: walk-sweep jitter picture
+	signoff sim $(CONFIG) preamp_ac noise wake model --corner tt -j 4 --out $(PLOTS)
+	$(PYTHON) -m ariel.plots $(PLOTS)/spec doc/walk_sweep.csv doc/plots
+
+# the datasheet's electrical table, from the values of a whole sign-off run in build/signoff; RUN names it
+datasheet-table: deps
+	@test -n "$(RUN)" || { echo "name the run: make datasheet-table RUN='...'"; exit 1; }
+	$(PYTHON) -m ariel.datasheet --run "$(RUN)" \
+	  signoff/ariel.toml=build/signoff/ariel/spec/values.csv signoff/preamp.toml=build/signoff/preamp/spec/values.csv
 
 test: netlist deps
 	$(PYTHON) -m pytest -q tests

@@ -791,6 +791,7 @@ def bench(shots):
               f"{row['slope']:6.3f} {transistors[amplitude]['slope']:6.3f}")
     print(f"transistor_walk_ps = {measure.walk(measured) * 1e12:.6g}")
     print(f"walk_agreement_ps = {walk_agreement(model, measured) * 1e12:.6g}")
+    parameters["transistor_delays"] = {f"{amplitude:g}": transistors[amplitude]["delay"] for amplitude in AMPLITUDES}
     (folder / "model.json").write_text(json.dumps(parameters))
 
 

@@ -37,5 +37,9 @@ noise v(postp, postn) iphoto dec 50 1k 1g 1
 * totals by instance prefix hold on the extracted preamplifier, whose devices are renumbered
 let noise_scale = ac1.scale
 print all > noise_totals.txt
+
+* input-referred spot density for the datasheet's plot
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -31,6 +31,7 @@ let zcorner = zmid / sqrt(2)
 meas ac fcorner when zt=zcorner fall=1 > /dev/null
 let transimpedance_kohm = zmid / 1000
 let bandwidth_mhz = fcorner / 1e6
+wrdata transimpedance.txt zt
 echo "bandwidth_mhz = $&bandwidth_mhz"
 echo "transimpedance_kohm = $&transimpedance_kohm"
 .endc

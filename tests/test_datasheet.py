@@ -1,0 +1,49 @@
+import pytest
+
+from ariel import datasheet
+
+SPEC = {"name": "walk", "figure": "channel.walk_ps", "max": 200, "unit": "ps"}
+
+
+def values(*pairs):
+    return [("walk", where, value, "ps") for where, value in pairs]
+
+
+def test_corners_give_min_typ_max():
+    line = datasheet.summarise(SPEC, values(("tt", 61.0), ("slow", 178.2), ("fast", 79.3)), "models")
+    assert line[1:4] == ("61.0", "61.0", "178.2")
+    assert line[4] is True
+    assert line[0] == "extracted"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_in_either_order(order):
+    pairs = [("tt", 50.0), ("slow", 250.0), ("fast", 20.0)][::order]
+    line = datasheet.summarise(SPEC, values(*pairs), "models")
+    assert line[1] == "20.0" and line[3] == "250.0" and line[2] == "50.0"
+    assert line[4] is False
+
+
+def test_samples_give_mean_and_spread():
+    spec = dict(SPEC, name="walk_mismatch", figure="detector_mc.walk_ps", samples=30, max=1000)
+    pairs = [(f"tt sample {index}", value) for index, value in enumerate([100.0, 300.0, 200.0], start=1)]
+    line = datasheet.summarise(spec, values(*pairs), "models")
+    assert line[0] == "mismatch"
+    assert line[1:4] == ("100.0", "200.0", "300.0")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(datasheet.TableError):
+        datasheet.summarise(SPEC, values(("hot", 10.0)), "models")
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.TableError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nwalk,tt,fast,ps,schematic\n")
+    with pytest.raises(datasheet.TableError):
+        datasheet.read_values(path)

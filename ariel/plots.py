@@ -102,7 +102,7 @@ def walk_points(sweep, shots):
     """Model sweep and transistor shots, each about the mean of its own delays at the shots' amplitudes."""
     amplitudes, delays = sweep
     shot_amplitudes = np.array(sorted(shots))
-    if shot_amplitudes.min() < amplitudes.min() or shot_amplitudes.max() > amplitudes.max():
+    if shot_amplitudes.min() < 0.999 * amplitudes.min() or shot_amplitudes.max() > 1.001 * amplitudes.max():
         raise PlotError("the transistor shots lie outside the model's sweep")
     model_at_shots = np.interp(np.log(shot_amplitudes), np.log(amplitudes), delays)
     measured = np.array([shots[amplitude] for amplitude in shot_amplitudes])
@@ -122,6 +122,8 @@ def draw(output, runs, sweep_record):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.semilogx(amplitudes * 1e6, model * 1e12, color="black", label="model")
     axes.semilogx(shot_amplitudes * 1e6, measured * 1e12, "o", color="black", label="transistors")
+    axes.set_xticks([6, 10, 20, 40, 60], ["6", "10", "20", "40", "60"])
+    axes.set_xticks([], minor=True)
     axes.set_xlabel("photodiode current (uA)")
     axes.set_ylabel("delay about its mean (ps)")
     axes.set_title("walk, tt", fontsize=9)

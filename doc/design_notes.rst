@@ -545,6 +545,16 @@ False edge when en falls, at the fast corner
    comparator now parks ``tim`` low in power-down, so ``en`` falling can only give a falling clock edge.
    ``tim`` rises to its idle level when the channel wakes, while ``eq`` still holds both flops reset.
 
+A function that Yosys rejects
+   The controller's first cut left a helper function through ``return``, which Icarus accepts and the flow's
+   Yosys front end rejects. The function assigns its own name instead, and the flow now reads the same RTL
+   as the testbenches.
+
+Vector bit order in d_cosim
+   ``d_cosim`` maps a vector's bits most significant first, which a small test showed before the
+   ``sequence`` bench was written. ``d_out[0]`` is therefore ``drive[4]``, which is ``en``, and the bench's
+   port list follows that order.
+
 Testbenches
 -----------
 
@@ -594,3 +604,31 @@ Simulator behaviour outside sign-off
    Scratch runs without signoff's ngspice settings (``ngbehavior=hsa``) gave about 8 % more comparator
    current and a 10 % different U_off, and some width and finger combinations failed model binning. Scratch
    decks use the same settings as the sign-off runs.
+
+Model
+-----
+
+Preamplifier transfer at large signal
+   A DC sweep of the photodiode current on the preamplifier converges at each point only through gmin
+   stepping, and Newton from the previous point never converges on the schematic or the extracted core.
+   A whole-channel DC sweep in fine steps cost 170 CPU s. The model's sweep takes 10 uA steps from 0 to
+   80 uA, about 1 CPU s a point, and interpolates between them.
+
+A signal path that is only linear
+   The lattice crossing at 60 uA moves by -212 ps at slow on transistors, mostly from the post amplifier's
+   compression, which a linear signal path cannot show. The model's path takes the preamplifier's and the
+   post amplifier's DC transfers, each followed by its normalized ``.ac`` response with its real load, and
+   then the lattice and coupling response with the comparators attached. It moves the crossing at 60 uA by
+   -253 ps at slow, and its walk agrees with the six shots on transistors within 22.3, 38.8 and 47.7 ps at
+   tt, slow and fast (``signoff sim signoff/ariel.toml model`` at commit 2a8a812). Most of what remains is
+   the comparator's own delay at 6 uA, 18 to 47 ps from the fit to the ramps.
+
+A circuit fault that stopped the bench
+   The first planted slip for the model, RS2 of the post amplifier at 0.69 um, halved its gain so far that
+   ``postamp_dc`` printed no figure at tt and fast, which is a crash and not a catch. The planted slip is
+   RS2 at 2.85 um, which raises the gain to 1.99 at tt and is caught by ``postamp_gain``.
+
+Tests that passed any small value
+   ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, which passes every noise
+   density (about 1e-24 A^2/Hz) and every delay in seconds whatever its error. The model's tests give
+   ``abs=0`` or compare in scaled units, and a factor of 2 in the noise or a swapped sign of U_off now fails.

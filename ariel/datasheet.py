@@ -13,6 +13,7 @@ CORNERS = ("tt", "slow", "fast")
 EXTRACTED_BENCHES = {"preamp_ac", "preamp_loop", "noise", "channel", "hazards", "wake", "ambient", "power",
                      "sequence"}
 MODEL_BENCHES = {"model"}
+OTHER_VIEWS = {"logic": "RTL", "flow": "routed"}
 
 LABELS = {
     "preamp_bandwidth": "preamplifier bandwidth",
@@ -58,6 +59,9 @@ LABELS = {
     "tcomp_offset_sigma": "timing comparator switching point sigma",
     "acomp_trip_mismatch": "arming comparator trip point, 30 samples",
     "acomp_trip_sigma": "arming comparator trip point sigma",
+    "sequence_reports": "controller on the channel, wrong reports",
+    "sequence_clear": "controller on the channel, clear width",
+    "sequence_pulse_after_clear": "controller on the channel, pulse after clear",
 }
 
 
@@ -110,6 +114,8 @@ def view(spec, configuration_kind):
     bench = spec["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
+    if bench in OTHER_VIEWS:
+        return OTHER_VIEWS[bench]
     if configuration_kind == "analog" or bench in EXTRACTED_BENCHES:
         return "extracted"
     return "schematic"
@@ -135,30 +141,28 @@ def met(spec, value):
 
 
 def number(value):
-    if value == 0:
-        return "0"
-    magnitude = abs(value)
-    if magnitude >= 100:
+    if float(value).is_integer() and abs(value) < 1e6:
+        return f"{int(value)}"
+    if abs(value) >= 10:
         return f"{value:.1f}"
-    if magnitude >= 1:
-        return f"{value:.3g}" if magnitude < 10 else f"{value:.1f}"
-    return f"{value:.3g}"
+    return f"{value:#.3g}"
 
 
 def summarise(spec, values, kind):
     """One table line: min, typ and max over the corners, or over the samples of a mismatch row."""
     by_where = {where: value for _, where, value, _ in values}
+    if spec.get("statistic"):
+        # signoff gives a statistic row one value, its statistic over the samples
+        if len(by_where) != 1:
+            raise TableError(f"{spec['name']}: a {spec['statistic']} row with {len(by_where)} values")
+        (where, value), = by_where.items()
+        return ("mismatch", "", number(value), "", met(spec, value), where)
     if spec.get("samples"):
         samples = [value for where, value in by_where.items() if "sample" in where]
-        if not samples:
-            raise TableError(f"{spec['name']}: a mismatch row without samples")
-        if spec.get("statistic") == "sigma":
-            sigma = statistics.stdev(samples)
-            return ("mismatch", "", number(sigma), "", met(spec, sigma), f"sigma of {len(samples)} samples")
-        typical = statistics.mean(samples)
-        worst = all(met(spec, value) for value in samples)
-        return ("mismatch", number(min(samples)), number(typical), number(max(samples)), worst,
-                f"{len(samples)} samples at tt, typ is the mean")
+        if len(samples) != len(by_where):
+            raise TableError(f"{spec['name']}: a mismatch row with a value that is not a sample")
+        return ("mismatch", number(min(samples)), number(statistics.mean(samples)), number(max(samples)),
+                all(met(spec, value) for value in samples), f"{len(samples)} samples at tt, typ is the mean")
     places = {}
     for where, value in by_where.items():
         corner = where.split()[0]

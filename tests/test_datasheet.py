@@ -10,7 +10,7 @@ def values(*pairs):
 
 
 def test_corners_give_min_typ_max():
-    line = datasheet.summarise(SPEC, values(("tt", 61.0), ("slow", 178.2), ("fast", 79.3)), "models")
+    line = datasheet.summarise(SPEC, values(("tt", 60.96), ("slow", 178.22), ("fast", 79.26)), "models")
     assert line[1:4] == ("61.0", "61.0", "178.2")
     assert line[4] is True
     assert line[0] == "extracted"
@@ -18,18 +18,18 @@ def test_corners_give_min_typ_max():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_in_either_order(order):
-    pairs = [("tt", 50.0), ("slow", 250.0), ("fast", 20.0)][::order]
+    pairs = [("tt", 50.5), ("slow", 250.5), ("fast", 20.5)][::order]
     line = datasheet.summarise(SPEC, values(*pairs), "models")
-    assert line[1] == "20.0" and line[3] == "250.0" and line[2] == "50.0"
+    assert line[1] == "20.5" and line[3] == "250.5" and line[2] == "50.5"
     assert line[4] is False
 
 
 def test_samples_give_mean_and_spread():
     spec = dict(SPEC, name="walk_mismatch", figure="detector_mc.walk_ps", samples=30, max=1000)
-    pairs = [(f"tt sample {index}", value) for index, value in enumerate([100.0, 300.0, 200.0], start=1)]
+    pairs = [(f"tt sample {index}", value) for index, value in enumerate([100.5, 300.5, 200.5], start=1)]
     line = datasheet.summarise(spec, values(*pairs), "models")
     assert line[0] == "mismatch"
-    assert line[1:4] == ("100.0", "200.0", "300.0")
+    assert line[1:4] == ("100.5", "200.5", "300.5")
 
 
 def test_unknown_corner_fails():
@@ -47,3 +47,15 @@ def test_garbled_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nwalk,tt,fast,ps,schematic\n")
     with pytest.raises(datasheet.TableError):
         datasheet.read_values(path)
+
+
+def test_statistic_row_takes_its_one_value():
+    spec = dict(SPEC, name="tcomp_offset_sigma", samples=30, statistic="sigma", max=1.5, unit="mV")
+    line = datasheet.summarise(spec, values(("tt, sigma of 30 samples", 0.98)), "models")
+    assert line[2] == "0.980" and line[4] is True
+
+
+def test_statistic_row_with_many_values_fails():
+    spec = dict(SPEC, name="tcomp_offset_sigma", samples=30, statistic="sigma", max=1.5, unit="mV")
+    with pytest.raises(datasheet.TableError):
+        datasheet.summarise(spec, values(("tt sample 1", 0.5), ("tt sample 2", 1.5)), "models")

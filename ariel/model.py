@@ -36,6 +36,7 @@ RAMP_RATES = [3, 4, 5, 7, 10, 14, 20, 28, 40]
 SWEEP_STEP = 10e-6
 SWEEP_STOP = 80e-6
 SNR_FIGURE = 20
+FIT_SOURCES = ["cells", "spice", "layout", "benches", "ariel", "signoff", "corners", "Makefile", "requirements.txt"]
 
 # the window holds the coupling's 0.5 us tail, so the circular convolution does not wrap onto the pulse
 TIME_STEP = 50e-12
@@ -802,8 +803,8 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        # doc/ holds the records themselves, which the targets rewrite one after another
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+        # only what the fit reads; doc/ holds the records themselves, which the targets rewrite in turn
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *FIT_SOURCES],
                                  cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ModelError(f"git cannot name the commit: {error}") from None

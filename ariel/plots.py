@@ -109,69 +109,61 @@ def walk_points(sweep, shots):
     return (amplitudes, delays - model_at_shots.mean(), shot_amplitudes, measured - measured.mean())
 
 
-def draw(output, runs, sweep_record):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+class Plot:
+    """One small figure, written to its file when the block ends."""
 
+    def __init__(self, path, title, xlabel, ylabel):
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+        self.pyplot, self.path = pyplot, path
+        self.figure, self.axes = pyplot.subplots(figsize=FIGURE_SIZE)
+        self.axes.set_title(title, fontsize=9)
+        self.axes.set_xlabel(xlabel)
+        self.axes.set_ylabel(ylabel)
+
+    def __enter__(self):
+        return self.axes
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.axes.grid(True, which="both", linewidth=0.3)
+            self.figure.tight_layout()
+            self.figure.savefig(self.path, dpi=100)
+        self.pyplot.close(self.figure)
+        return False
+
+
+def draw(output, runs, sweep_record):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
 
-    # walk
     amplitudes, model, shot_amplitudes, measured = walk_points(read_sweep(sweep_record), transistor_delays(runs))
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.semilogx(amplitudes * 1e6, model * 1e12, color="black", label="model")
-    axes.semilogx(shot_amplitudes * 1e6, measured * 1e12, "o", color="black", label="transistors")
-    axes.set_xticks([6, 10, 20, 40, 60], ["6", "10", "20", "40", "60"])
-    axes.set_xticks([], minor=True)
-    axes.set_xlabel("photodiode current (uA)")
-    axes.set_ylabel("delay about its mean (ps)")
-    axes.set_title("walk, tt", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "walk.png", dpi=100)
-    plt.close(figure)
+    with Plot(output / "walk.png", "walk, tt", "photodiode current (uA)", "delay about its mean (ps)") as axes:
+        axes.semilogx(amplitudes * 1e6, model * 1e12, color="black", label="model")
+        axes.semilogx(shot_amplitudes * 1e6, measured * 1e12, "o", color="black", label="transistors")
+        axes.set_xticks([6, 10, 20, 40, 60], ["6", "10", "20", "40", "60"])
+        axes.set_xticks([], minor=True)
+        axes.legend(fontsize=7)
 
-    # transimpedance
     frequency, impedance = transimpedance(runs)
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.semilogx(frequency, 20 * np.log10(impedance), color="black")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dB ohm)")
-    axes.set_title("preamplifier, extracted core, tt", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "transimpedance.png", dpi=100)
-    plt.close(figure)
+    with Plot(output / "transimpedance.png", "preamplifier, extracted core, tt", "frequency (Hz)",
+              "transimpedance (dB ohm)") as axes:
+        axes.semilogx(frequency, 20 * np.log10(impedance), color="black")
 
-    # input noise
     frequency, density = noise_density(runs)
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.loglog(frequency, density * 1e12, color="black")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/rtHz)")
-    axes.set_title("input-referred at the post amplifier outputs, tt", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "input_noise.png", dpi=100)
-    plt.close(figure)
+    with Plot(output / "input_noise.png", "input-referred at the post amplifier outputs, tt", "frequency (Hz)",
+              "input noise (pA/rtHz)") as axes:
+        axes.loglog(frequency, density * 1e12, color="black")
 
-    # wake-up
     after, shift = wake_shifts(runs)
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     timed = ~np.isnan(shift)
-    axes.axhspan(-100, 100, color="0.9", label="100 ps tolerance")
-    axes.plot(after[timed] * 1e6, shift[timed] * 1e12, "o-", color="black", label="timed")
-    axes.plot(after[~timed] * 1e6, np.zeros((~timed).sum()), "x", color="black", label="no edge, eq held")
-    axes.legend(fontsize=7)
-    axes.set_xlabel("pulse after en rises (us)")
-    axes.set_ylabel("timing shift (ps)")
-    axes.set_title("20 uA shot against settled, tt", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "wake_up.png", dpi=100)
-    plt.close(figure)
+    with Plot(output / "wake_up.png", "20 uA shot against settled, tt", "pulse after en rises (us)",
+              "timing shift (ps)") as axes:
+        axes.axhspan(-100, 100, color="0.9", label="100 ps tolerance")
+        axes.plot(after[timed] * 1e6, shift[timed] * 1e12, "o-", color="black", label="timed")
+        axes.plot(after[~timed] * 1e6, np.zeros((~timed).sum()), "x", color="black", label="no edge, eq held")
+        axes.legend(fontsize=7)
 
 
 def main(argv):

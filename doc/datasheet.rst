@@ -1,0 +1,432 @@
+ariel-timer receive channel
+===========================
+
+ariel-timer is the receive channel of a pulsed time-of-flight distance sensor in SKY130 at 1.8 V. It
+turns one photodiode current pulse (6 to 60 uA peak, 40 ns wide) into one timing edge whose delay does not
+depend on the pulse's amplitude. The channel is fully differential. A 10 kOhm transimpedance preamplifier
+and a post amplifier of gain 1.2 drive a high/lowpass lattice with a 2 MHz corner. The lattice's all-pass
+output rises with the pulse and crosses zero at the same time for every amplitude. A continuous-time
+comparator fires at that crossing. A small offset U_off in its first stage, made from the comparator's own
+bias current, makes faint pulses cross earlier, so that the comparator's slope-dependent delay
+B / sqrt(SR) is cancelled by -U_off / SR over the range. An arming comparator against the ``thr`` pin lets
+the edge through only for pulses above the threshold, and only within about 150 ns of arming.
+
+The technique is the high/lowpass timing discriminator with offset walk compensation of "Laser Pulse
+Timing Detector" (section 4, Timing Detection). A shot controller, ``ariel_ctrl``, sequences the channel
+on the sensor's 50 MHz clock.
+
+::
+
+             +--------+   +---------+   +------------+   +-----------+   +-------+   +----------+
+  inp ------>|        |-->|         |-->|            |-->|           |-->| tcomp |-->|          |--> out
+  (2 pF)     | preamp |   | postamp |   | rc_lattice |   | ac_couple |   +-------+   | arm_gate |--> armed
+  inn ------>|  10 k  |-->|  x1.2   |-->|   2 MHz    |-->|  eq, vcm  |-->| acomp |-->|          |
+             +--------+   +---------+   +------------+   +-----------+   +---^---+   +----^-----+
+  en, clear --> wake_timer (pd, eq)             bias (ib_*, vcm)              thr           eq
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - inp, inn
+     - input
+     - photodiode; positive current flows into ``inp`` and out of ``inn``
+   * - en
+     - input
+     - high to run, low for power-down
+   * - clear
+     - input
+     - high for at least 100 ns, no sooner than 1 us after a pulse; resets ``out`` and equalizes the coupling
+   * - thr
+     - input
+     - arming threshold, a voltage referred to ``vcm``
+   * - vcm
+     - output
+     - detector common-mode reference, 0.61 vdd, off in power-down
+   * - out
+     - output
+     - rises at the timing point and holds until ``clear`` or ``en`` low
+   * - armed
+     - output
+     - high during the arming window
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - unit
+   * - supply
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - photodiode pulse current, 40 ns with 2 ns edges
+     - 6
+     -
+     - 60
+     - uA
+   * - DC photodiode current (ambient light)
+     - 0
+     -
+     - 5
+     - uA
+   * - photodiode capacitance across the inputs
+     -
+     - 2
+     -
+     - pF
+   * - pad and ESD capacitance on each input
+     -
+     - 1
+     -
+     - pF
+   * - arming threshold ``thr - vcm``
+     -
+     - 20
+     -
+     - mV
+   * - load on ``out``
+     -
+     -
+     - 100
+     - fF
+   * - time from ``clear`` falling to the pulse
+     - 200
+     -
+     -
+     - ns
+
+Every figure below was taken at these conditions.
+
+Operation
+---------
+
+With ``en`` low the channel draws leakage only. The wake timer holds ``eq`` high, which ties the comparator
+inputs to ``vcm`` and holds the output flops reset. When ``en`` rises the bias starts, the amplifiers
+settle, and ``eq`` is released after the wake timer's own delay (0.6 to 1.1 us over corners). The channel
+times a pulse correctly from 0.8 us (tt) to 1.0 us (slow) after ``en`` rises.
+
+``clear`` is pulsed before each listen window. While it is high, ``eq`` empties the coupling capacitors and
+resets ``out``. A pulse drives the lattice output positive, so the timing comparator's output falls, and
+it crosses the threshold during its first lobe, which arms the gate for about 150 ns. When the lattice output
+falls back through U_off the timing comparator's output rises and clocks ``out`` high. A pulse below the
+threshold never arms, so it gives no edge, and a comparator edge that comes after the window finds the gate
+disarmed.
+
+Note that the coupling holds about 7 % of each pulse's peak and releases it with a 0.5 us time constant.
+``clear`` empties it, so the next ``clear`` must come at least 1 us after a pulse. The 200 ns between
+``clear`` falling and a pulse lets the charge injected by the equalize gates die away.
+
+Shot controller
+---------------
+
+``ariel_ctrl`` (``rtl/ariel_ctrl.sv``) runs one shot of the channel at a time on the sensor's 50 MHz clock.
+A request raises ``en``, waits the programmed wake time, pulses ``clear``, opens the listen window, judges
+``out`` through a two-flop synchroniser, reports hit or miss with ``done`` and lowers ``en``. ``en`` and
+``clear`` are each the output of a flop, so they cannot glitch. Every flop is reset by ``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - clk
+     - input
+     - 1
+     - 50 MHz sensor clock
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low, released synchronously to ``clk``
+   * - request
+     - input
+     - 1
+     - shot request, sampled on every rising edge of ``clk``
+   * - wake_cycles
+     - input
+     - 8
+     - wake time W in clock periods, taken with the request
+   * - listen_cycles
+     - input
+     - 8
+     - listen window L in clock periods, taken with the request
+   * - out
+     - input
+     - 1
+     - the channel's ``out``, asynchronous
+   * - en
+     - output
+     - 1
+     - channel enable
+   * - clear
+     - output
+     - 1
+     - channel clear
+   * - busy
+     - output
+     - 1
+     - a shot is running or a request is held
+   * - done
+     - output
+     - 1
+     - high for one period when the result is valid
+   * - hit
+     - output
+     - 1
+     - result, valid with ``done`` and held until the next ``done``
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - width
+     - function
+   * - state
+     - 3
+     - idle, wake, clear, listen or drain
+   * - count
+     - 8
+     - periods left in the present state
+   * - listen_last
+     - 8
+     - L - 1 of the running shot
+   * - recovery
+     - 6
+     - periods left before the next ``clear`` may rise
+   * - held, held_wake, held_listen
+     - 1, 8, 8
+     - a request held during a shot, with its two lengths
+   * - out_meta, out_sync, out_last
+     - 1 each
+     - synchroniser on ``out`` and the previous synchronised sample
+   * - sampled_in_window, judged_in_window
+     - 1 each
+     - window flag, delayed alongside the synchroniser
+   * - seen
+     - 1
+     - a rising edge of ``out`` was judged inside the window
+
+The rising edge of ``clk`` that samples a request also raises ``en``. W and L of 0 are served as 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - periods
+     - at 50 MHz
+   * - ``en`` rising to ``clear`` rising (wake)
+     - W, longer while the recovery runs
+     - 20 ns to 5.1 us
+   * - ``clear`` high
+     - 6
+     - 120 ns
+   * - ``clear`` falling to the end of the window (listen)
+     - L
+     - 20 ns to 5.1 us
+   * - end of the window to ``done``, with ``en`` falling on the same edge
+     - 2
+     - 40 ns
+   * - end of the window to the next ``clear`` rising (recovery)
+     - at least 50
+     - 1 us
+   * - ``en`` low between two shots
+     - at least 1
+     - 20 ns
+
+``clear`` lasts one period more than the channel's 100 ns, so that unequal rise and fall delays on its net
+cannot shorten it below 100 ns. A hit is a rising edge of the synchronised ``out`` inside the window. The
+window flag passes through two flops alongside the samples, so the synchroniser's latency moves the
+judgement but not the window, and an ``out`` that is already high when the window opens is a miss. An edge
+within a flop's setup and hold time of the first or last window edge may fall either way.
+
+A request during a shot is held one deep with its own lengths, and further requests are dropped while one
+is held. The held request starts one period after ``done`` and its ``clear`` still waits out the recovery.
+Note that the controller does not hold W to the channel's wake-up: a timed shot needs W of at least 50
+(1 us, against 0.8 to 1.0 us measured), and smaller values are accepted for test. A reset clears the held
+request and the recovery, so the first shot after a reset can clear the channel sooner than 1 us after a
+window that the reset cut short.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``make datasheet-table`` from the values of a whole ``signoff run`` of both
+sign-off configurations. Each row gives the least (min), the typical-corner (typ) and the greatest (max)
+value over tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res
+and cap low), or over 30 fixed-seed mismatch samples at tt, where typ is their mean. The view says what was
+simulated:
+
+* extracted: the preamplifier core from its drawn layout with extracted capacitance, and every other
+  block from its schematic with estimated wire loads;
+* schematic: only schematics, with estimated wire loads;
+* model: the Python model of the next section, fitted to block simulations of the same corner;
+* mismatch: the schematic, one fixed-seed mismatch sample a run.
+
+A row that is not met says so in its status, and the rows that stay open are listed with their reasons in
+the last section.
+
+.. include:: electrical.rst
+
+Model
+-----
+
+``ariel/model.py`` computes the channel's noise, walk and jitter from block simulations that its command
+bench (``model``) runs at the same corner, and compares its walk with six whole-channel shots on
+transistors in the same bench.
+
+The input-referred noise is the sum of three terms at the post amplifier outputs: the feedback resistors'
+4kT/R, the preamplifier input devices' voltage noise shaped by the capacitance at each input (photodiode,
+pad, gates, feedback capacitors and extracted wiring), and the post amplifier's own noise referred through
+the transimpedance. It is integrated to 1 GHz and divided by the midband transimpedance times the square
+root of 1.57 times the bandwidth, as the noise row of the table is.
+
+Each shot's delay is
+
+   t_d = t_cross + t_dmin + B / sqrt(SR) - U_off / SR
+
+where t_cross and SR are the crossing time and slope at the comparator inputs for that amplitude. They come
+from the model's signal path: the photodiode pulse through the preamplifier's DC transfer and its
+normalized transimpedance response, the post amplifier's DC transfer and its normalized response, and the
+lattice and coupling response with the comparators attached. B and t_dmin are fitted to the timing
+comparator's own ramps of 3 to 40 mV/ns, and U_off is found by bisection. Jitter is sigma_v / SR at the
+crossing, where sigma_v is the rms noise at the comparator inputs from a ``.noise`` of the whole channel
+with ``eq`` released, integrated to 1 GHz. The SNR is the first lobe's peak at the comparator inputs over
+sigma_v. ngspice's devices are silent in transient, so jitter is known from the model only.
+
+Figures of the ``model`` bench in the CI run of commit 2c9ecf9, each fitted to block simulations at its
+own corner, with the preamplifier core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - walk agreement with the six shots on transistors (ps)
+     - at most 100
+     - 22.3
+     - 38.8
+     - 47.7
+   * - jitter sigma at an SNR of 20 (ns)
+     - at most 1.5 (stretch)
+     - 0.554
+     - 0.726
+     - 0.458
+   * - walk, model and transistors (ps)
+     -
+     - 41.0, 61.0
+     - 193.9, 178.2
+     - 50.6, 79.3
+   * - input-referred noise, model and ``.noise`` (pA/rtHz)
+     -
+     - 8.93, 8.99
+     - 8.51, 8.55
+     - 9.45, 9.55
+   * - noise terms: feedback resistors, input devices, post amplifier (pA/rtHz)
+     -
+     - 1.11, 1.09, 8.79
+     - 0.95, 0.79, 8.42
+     - 1.26, 1.42, 9.26
+   * - rms noise at the comparator inputs, sigma_v (mV)
+     -
+     - 0.344
+     - 0.335
+     - 0.355
+   * - B (ns*sqrt(mV/ns)), t_dmin (ns), U_off (mV)
+     -
+     - 1.635, 2.014, 2.004
+     - 1.423, 2.278, 1.731
+     - 1.759, 1.765, 2.244
+
+The three noise terms add as powers. The post amplifier's term is most of the total, which is why the noise
+row is not met.
+
+``make walk-sweep`` and ``make jitter`` fit the model afresh at tt and write the walk over 55 amplitudes
+(``doc/walk_sweep.csv``) and the jitter against SNR from 5 to 100 (``doc/jitter.csv``), each with the
+command and commit in its header. At commit 38f7247 the walk over the 55 amplitudes was 41.4 ps, against
+41.0 ps over the six shot amplitudes.
+
+Plots
+-----
+
+``make plots`` runs ``preamp_ac``, ``noise``, ``wake`` and ``model`` at tt with ``signoff sim`` and draws
+the plots below from their records into ``doc/plots/``, with the model's walk record over the transistor
+shots. The plots here were drawn by ``make plots`` at commit 38f7247, which differs from commit 2c9ecf9 in
+the table writer, the plot script and the way the records name their commit, not in the design.
+
+.. figure:: plots/walk.png
+
+   Delay against amplitude at tt, each set about its own mean at the six shot amplitudes: the model's
+   sweep and the six whole-channel shots on transistors.
+
+.. figure:: plots/transimpedance.png
+
+   Differential transimpedance of the extracted preamplifier core with the photodiode, pads and post
+   amplifier as load, tt.
+
+.. figure:: plots/input_noise.png
+
+   Input-referred noise density at the post amplifier outputs with the lattice as load, tt. Below 1 MHz
+   the density rises as flicker noise.
+
+.. figure:: plots/wake_up.png
+
+   Timing shift of a 20 uA shot against the settled shot, by the time from ``en`` rising, tt. Shots before
+   0.8 us give no edge, because the wake timer still holds ``eq`` high.
+
+.. figure:: jitter.png
+
+   Model jitter sigma against SNR, tt (``make jitter``).
+
+.. figure:: preamp_layout.png
+
+   The drawn preamplifier core (``make picture``).
+
+What is not verified
+--------------------
+
+The following are not met, or were not run, and are stated here so that the table is not read as more
+than it is.
+
+* The input-referred noise is 8.55 to 9.55 pA/rtHz against at most 3 at every corner. The post amplifier's
+  split tails give about 8.8 pA/rtHz of it and the preamplifier about 1.9. A post amplifier that closes it
+  was reviewed and dropped, because it cannot hold 2 % linearity at 1.71 V and the channel would need
+  13.4 mW.
+* The lattice crossing walk, with no comparator delay, is 128.8 ps at slow against the project's
+  40 ps. Closing it needs the comparators isolated from the lattice.
+* The walk at tt is 61.0 ps against the stretch limit of 50 ps.
+* Only the preamplifier core is drawn. Every other block is simulated from its schematic with estimated
+  wire loads, and the channel as a whole has no layout.
+* The crossed corners (slow and hot, fast and cold, fast and hot at 1.71 V, sf, fs, and resistors and
+  capacitors against the transistors) are run by hand outside CI. There, the post amplifier's linearity
+  reaches 2.9 to 4.3 % at five corners against 2 %, its headroom falls to 6.5 to 13.8 mV at three corners
+  against the project's 25 mV, and U_off / B leaves its band.
+* Mismatch is run on the detector, fed the typical post amplifier's pulses, and on the two comparators.
+  The preamplifier and post amplifier are not run with mismatch.
+* The controller is simulated as RTL, in Icarus on its own and inside ngspice on the transistor channel.
+  Its routed netlist is timed by OpenSTA but not simulated.
+* Supply rejection and substrate coupling are not simulated. The pads and ESD are a 1 pF capacitor on each
+  input, and the photodiode is a 2 pF capacitor and a current source.
+* The noise of the whole channel is from ``.noise`` of its operating point. Jitter comes from the model only.

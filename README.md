@@ -31,7 +31,7 @@ The design follows the high/lowpass timing discriminator with offset walk compen
 
 ## Results
 
-Figures of the CI run of commit ea231b6 on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME:
+Figures of the CI run of commit 2c9ecf9 on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME:
 `signoff run signoff/ariel.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/preamp.toml`, verdict
 SIGNOFF PASS) at tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V,
 85 C, res and cap low). The preamplifier is simulated from its extracted layout (capacitance only) in
@@ -43,6 +43,8 @@ passes DRC in the PDK's KLayout deck and in Magic with no error and matches its 
 | correct shots of seven | 7 | 7 | 7 | 7 |
 | walk over 6 to 60 uA (ps) | at most 200 (50 at tt, stretch) | 61.0 | 178.2 | 79.3 |
 | walk across 30 mismatch samples at tt, worst (ps) | at most 1000 | 575 (sample 13) | | |
+| model walk against the transistors, six amplitudes (ps) | at most 100 | 22.3 | 38.8 | 47.7 |
+| model jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.554 | 0.726 | 0.458 |
 | wake-up (us) | at most 2 | 0.80 | 1.00 | 0.80 |
 | active power (mW) | at most 11 | 8.63 | | |
 | power-down current (uA) | at most 5 | 0.00375 | 0.0003 | 0.864 |
@@ -78,12 +80,22 @@ The project's own rows from the same run:
 The timing comparator's fitted delay constant B is 1.63 ns*sqrt(mV/ns) at typical, with t_dmin = 2.01 ns
 (`tcomp_ramp`).
 
-Two faults are planted and caught in that run: the bias start-up device with its drain on the wrong net
-(`tests/faults/bias_startup_drain.patch`, caught by `bias_start`), and a feedback resistor of the drawn
-core 3 um short (`tests/faults/short_feedback_resistor.patch`, caught by LVS).
+The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
+setup and hold slack of 6.677 and 0.650 ns at slow and 10.527 and 0.160 ns at fast with a 5 % derate; no
+route violation. On the whole channel (`sequence`) it reported hit then miss at every corner.
 
-Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`, which CI
-prints. The input-referred noise is out of reach with the specified post amplifier within 11 mW (the
+Four faults are planted and caught in that run: the bias start-up device with its drain on the wrong net
+(`tests/faults/bias_startup_drain.patch`, caught by `bias_start`), a post amplifier degeneration resistor
+drawn 2.85 um wide instead of 1.41 um (`tests/faults/postamp_degeneration_width.patch`, caught by
+`postamp_gain`; it moves the model's walk at tt from 41.0 to 214.5 ps and its sigma_v from 0.344 to
+0.509 mV, as run by hand on a patched copy), the controller's second synchroniser flop fed from `out`
+directly (`tests/faults/synchroniser_bypass.patch`, caught by `logic_bench`), and a feedback resistor of
+the drawn core 3 um short (`tests/faults/short_feedback_resistor.patch`, caught by LVS).
+
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the controller's registers and
+timing, the electrical table of this run with min, typ and max for every row, the model, and the plots.
+
+Rows not met are listed with their figures in `signoff/pending`, which CI prints. The input-referred noise is out of reach with the specified post amplifier within 11 mW (the
 post amplifier's split tails give 8.8 pA/rtHz of it, the preamplifier 1.9), and the lattice crossing walk
 at slow is 128.8 ps against the project's 40 ps. The stretch walk row at typical is missed at 61.0 ps,
 because the larger comparator input pairs that hold the mismatch walk raised B. The crossed corners, run
@@ -114,19 +126,23 @@ in `tcomp_ramp`. Jitter is sigma_v / SR at the crossing, where sigma_v is the rm
 inputs from a `.noise` of the whole channel to 1 GHz, and the SNR is the first lobe's peak at the comparator
 inputs over sigma_v.
 
-Figures of `signoff sim signoff/ariel.toml model` at commit 2a8a812:
+Figures of the `model` bench in the CI run of commit 2c9ecf9:
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | walk agreement with the transistors over six amplitudes (ps) | at most 100 | 22.3 | 38.8 | 47.7 |
-| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.55 | 0.73 | 0.46 |
+| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.554 | 0.726 | 0.458 |
 | model walk / transistor walk (ps) | | 41.0 / 61.0 | 193.9 / 178.2 | 50.6 / 79.3 |
 | input-referred noise, model / `.noise` (pA/rtHz) | | 8.93 / 8.99 | 8.51 / 8.55 | 9.45 / 9.55 |
 | rms noise at the comparator inputs (mV) | | 0.344 | 0.335 | 0.355 |
 
-The third planted fault, the post amplifier's RS2 drawn 2.85 um wide instead of 1.41 um
-(`tests/faults/postamp_degeneration_width.patch`), is caught by `postamp_gain` (gain 1.99, 2.10 and 1.92 at
-tt, slow and fast on a patched copy) and moves the model's walk at tt from 41.0 to 214.5 ps.
+On a copy with the post amplifier fault applied by hand, `postamp_dc` gave a gain of 1.99, 2.10 and 1.92
+at tt, slow and fast.
+
+`make walk-sweep` and `make jitter` fit the model afresh at tt and write `doc/walk_sweep.csv` and
+`doc/jitter.csv` with their plots. At commit 38f7247 the model's walk over 55 amplitudes from 6 to 60 uA
+was 41.4 ps, against 41.0 ps over the six shot amplitudes. `make plots` draws the datasheet's plots into
+`doc/plots/` from fresh runs at tt.
 
 ## Use
 
@@ -149,6 +165,8 @@ On a fresh machine:
 | `make flow` | runs the controller through the OpenROAD flow and prints its slack and route figures |
 | `make walk-sweep` | fits the model afresh at typical (`signoff sim corners/model.toml model_fit`) and writes its walk over 6 to 60 uA in 55 amplitudes to `doc/walk_sweep.csv` and `doc/walk_sweep.png` |
 | `make jitter` | fits the model the same way and writes its jitter sigma against SNR from 5 to 100 to `doc/jitter.csv` and `doc/jitter.png` |
+| `make plots` | runs `preamp_ac`, `noise`, `wake` and `model` at typical and draws the datasheet's plots into `doc/plots/`, after `make walk-sweep jitter picture` |
+| `make datasheet-table` | writes the datasheet's electrical table, `doc/electrical.rst`, from the values of the last `signoff run` of both configurations in `build/signoff/`; `RUN='...'` names the run |
 | `make signoff` | runs `signoff run signoff/ariel.toml`, every bench at every corner |
 
 `.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, compiles the controller's testbenches and the `sequence` bench's Icarus image (`make rtl`), runs `make test`,
@@ -318,9 +336,12 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `model` | command bench: block simulations for the model, the model, and the six timed shots of the whole channel | 116.1 |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
 
-A whole `.ci/run` took 58.8 CPU minutes (11.2 minutes of wall time on 8 cores) for commit ea231b6,
-timed side by side on this machine with the `.ci/run` of commit 978d44b, the first channel, which took
-93.2 CPU minutes: a ratio of 0.63. Both ran from clean clones with an empty HOME, started 11 minutes apart and overlapping for 8 minutes.
+A whole `.ci/run` took 65.8 CPU minutes (3,878 s user and 69 s system, 17.3 minutes of wall time on 8
+cores) for commit 2c9ecf9, timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of
+commit 978d44b, the first channel, which took 83.1 CPU minutes (20.0 minutes of wall time): a ratio of 0.79.
+Both ran from clean clones with an empty HOME and were started together. The older commit's run ends in
+SIGNOFF FAIL, because the lock now holds the drawn core's limits, which it lacks, but it runs every one of
+its benches.
 
 ### Controller on the channel
 
@@ -355,8 +376,8 @@ controller reported hit then miss (`wrong_reports` 0), with `clear` 120 ns wide 
 | `benches/` | ngspice testbenches, one deck a bench; `benches/model/` holds the decks that the model bench completes with its header and netlist, `benches/logic/` the controller's Icarus testbenches, and `benches/sequence_top.sv` the Icarus top of the `sequence` bench |
 | `rtl/` | the shot controller `ariel_ctrl` |
 | `flow/` | the controller's OpenROAD flow script, its configuration, SDC and timing script |
-| `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`), the pulse writer (`pulses.py`) and the model (`model.py`) |
+| `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`, `sequence.py`), the pulse writer (`pulses.py`), the model (`model.py`), and the datasheet's table and plots (`datasheet.py`, `plots.py`) |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | `corners/` | the crossed corners, run by hand outside CI, and the typical-only configuration that fits the model for `make walk-sweep` and `make jitter` |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | design review, design notes, the layout picture and the model's walk and jitter records |
+| `doc/` | datasheet and its generated electrical table, design review, design notes, the layout picture, the plots and the model's walk and jitter records |

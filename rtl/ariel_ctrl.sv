@@ -9,6 +9,7 @@ module ariel_ctrl (
     input  logic       out,
     output logic       en,
     output logic       clear,
+    output logic       fire,
     output logic       busy,
     output logic       done,
     output logic       hit
@@ -17,6 +18,10 @@ module ariel_ctrl (
     // clear lasts 120 ns, one period more than the channel's 100 ns, so that
     // unequal rise and fall delays on the clear net cannot cut it short
     localparam logic [7:0] ClearLast = 8'd5;
+    // fire rises 220 ns after clear falls, one period more than the channel's 200 ns, so that unequal
+    // delays on the clear and fire nets cannot bring an echo in sooner
+    localparam logic [7:0] SettleLast = 8'd10;
+    localparam logic       FireLast = 1'b1;
     localparam logic [7:0] DrainLast = 8'd1;
     localparam logic [5:0] RecoveryLast = 6'd49;
 
@@ -24,6 +29,7 @@ module ariel_ctrl (
         IDLE,
         WAKE,
         CLEAR,
+        SETTLE,
         LISTEN,
         DRAIN
     } state_t;
@@ -32,6 +38,7 @@ module ariel_ctrl (
     logic [7:0] count;
     logic [7:0] listen_last;
     logic [5:0] recovery;
+    logic       fire_left;
     logic       held;
     logic [7:0] held_wake;
     logic [7:0] held_listen;
@@ -89,6 +96,8 @@ module ariel_ctrl (
             held_listen <= 8'd0;
             en          <= 1'b0;
             clear       <= 1'b0;
+            fire        <= 1'b0;
+            fire_left   <= 1'b0;
             busy        <= 1'b0;
             done        <= 1'b0;
             hit         <= 1'b0;
@@ -97,6 +106,14 @@ module ariel_ctrl (
 
             if (recovery != 6'd0) begin
                 recovery <= recovery - 6'd1;
+            end
+
+            if (fire) begin
+                if (fire_left) begin
+                    fire_left <= 1'b0;
+                end else begin
+                    fire <= 1'b0;
+                end
             end
 
             if (state != IDLE && request && !held) begin
@@ -140,9 +157,21 @@ module ariel_ctrl (
                     if (count != 8'd0) begin
                         count <= count - 8'd1;
                     end else begin
-                        state <= LISTEN;
+                        state <= SETTLE;
                         clear <= 1'b0;
-                        count <= listen_last;
+                        count <= SettleLast;
+                    end
+                end
+
+                // the window opens with the trigger, so no echo of this shot can come before it
+                SETTLE: begin
+                    if (count != 8'd0) begin
+                        count <= count - 8'd1;
+                    end else begin
+                        state     <= LISTEN;
+                        fire      <= 1'b1;
+                        fire_left <= FireLast;
+                        count     <= listen_last;
                     end
                 end
 
@@ -173,6 +202,7 @@ module ariel_ctrl (
                     state <= IDLE;
                     en    <= 1'b0;
                     clear <= 1'b0;
+                    fire  <= 1'b0;
                     busy  <= held;
                 end
             endcase

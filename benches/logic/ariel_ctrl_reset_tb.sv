@@ -13,6 +13,7 @@ module ariel_ctrl_reset_tb;
     logic       out;
     logic       en;
     logic       clear;
+    logic       fire;
     logic       busy;
     logic       done;
     logic       hit;
@@ -26,6 +27,7 @@ module ariel_ctrl_reset_tb;
         .out          (out),
         .en           (en),
         .clear        (clear),
+        .fire         (fire),
         .busy         (busy),
         .done         (done),
         .hit          (hit)
@@ -44,11 +46,11 @@ module ariel_ctrl_reset_tb;
     endfunction
 
     function automatic int count_unknown();
-        logic [4:0] outputs;
+        logic [5:0] outputs;
         int         unknown;
-        outputs = {en, clear, busy, done, hit};
+        outputs = {en, clear, fire, busy, done, hit};
         unknown = 0;
-        for (int i = 0; i < 5; i++)
+        for (int i = 0; i < 6; i++)
             if ($isunknown(outputs[i])) unknown++;
         return unknown;
     endfunction
@@ -59,16 +61,16 @@ module ariel_ctrl_reset_tb;
         samples++;
         if (unknown != 0) begin
             if (unknown_outputs == 0)
-                $display("unknown output at %0t ns (%s): en clear busy done hit = %b%b%b%b%b",
-                         $realtime, where, en, clear, busy, done, hit);
+                $display("unknown output at %0t ns (%s): en clear fire busy done hit = %b%b%b%b%b%b",
+                         $realtime, where, en, clear, fire, busy, done, hit);
             unknown_outputs += unknown;
         end
     endtask
 
     always @(negedge clk) if (checking) check("mid-cycle");
 
-    // channel: out rises a random time after clear falls and drops with clear or en
-    always @(negedge clear) begin
+    // channel: out rises a random time after the trigger and drops with clear or en
+    always @(posedge fire) begin
         if (en && rst_n && pick(0, 1) == 1) out <= #(pick(1, 300) + 0.5) 1'b1;
     end
 
@@ -121,7 +123,7 @@ module ariel_ctrl_reset_tb;
         request = 1'b0;
         repeat (300) step();
 
-        $display("unknown outputs before the first reset: %0d of 5", unknown_before_reset);
+        $display("unknown outputs before the first reset: %0d of 6", unknown_before_reset);
         $display("samples after reset: %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

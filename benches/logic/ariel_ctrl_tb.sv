@@ -6,6 +6,8 @@ module ariel_ctrl_tb;
     localparam int  Seed = 7919;
     localparam int  CycleLimit = 600000;
     localparam int  ClearCycles = 6;
+    localparam int  SettleCycles = 11;
+    localparam int  FireCycles = 2;
     localparam int  RecoveryCycles = 50;
 
     // channel plans, one drawn for every shot
@@ -19,14 +21,16 @@ module ariel_ctrl_tb;
     localparam int PlanDuringClear = 7;
     localparam int PlanBeforeAndInside = 8;
     localparam int PlanStuck = 9;
-    localparam int PlanCount = 10;
+    localparam int PlanSettle = 10;
+    localparam int PlanCount = 11;
 
     localparam int PhaseIdle = 0;
     localparam int PhaseWake = 1;
     localparam int PhaseClear = 2;
-    localparam int PhaseListen = 3;
-    localparam int PhaseDrain = 4;
-    localparam int PhaseCount = 5;
+    localparam int PhaseSettle = 3;
+    localparam int PhaseListen = 4;
+    localparam int PhaseDrain = 5;
+    localparam int PhaseCount = 6;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -36,6 +40,7 @@ module ariel_ctrl_tb;
     logic       out;
     logic       en;
     logic       clear;
+    logic       fire;
     logic       busy;
     logic       done;
     logic       hit;
@@ -49,6 +54,7 @@ module ariel_ctrl_tb;
         .out          (out),
         .en           (en),
         .clear        (clear),
+        .fire         (fire),
         .busy         (busy),
         .done         (done),
         .hit          (hit)
@@ -89,7 +95,7 @@ module ariel_ctrl_tb;
         failures = failures + 1;
         if (reports < 20) begin
             reports = reports + 1;
-            $display("FAIL at %0t ns: %s", $realtime, what);
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
         end
     endtask
 
@@ -104,12 +110,14 @@ module ariel_ctrl_tb;
     int     shot_listen;
     longint start_edge;
     longint clear_edge;
-    longint open_edge;
+    longint settle_edge;
+    longint fire_edge;
     longint close_edge;
     longint done_edge = -10;
     longint recovered_edge;
     bit     expect_en;
     bit     expect_clear;
+    bit     expect_fire;
     bit     expect_busy;
     bit     expect_done;
     bit     expect_hit;
@@ -140,6 +148,7 @@ module ariel_ctrl_tb;
         done_edge      = -10;
         expect_en      = 1'b0;
         expect_clear   = 1'b0;
+        expect_fire    = 1'b0;
         expect_busy    = 1'b0;
         expect_done    = 1'b0;
         expect_hit     = 1'b0;
@@ -160,8 +169,9 @@ module ariel_ctrl_tb;
             clear_edge     = recovered_edge;
             recovery_waits = recovery_waits + 1;
         end
-        open_edge      = clear_edge + ClearCycles;
-        close_edge     = open_edge + shot_listen;
+        settle_edge    = clear_edge + ClearCycles;
+        fire_edge      = settle_edge + SettleCycles;
+        close_edge     = fire_edge + shot_listen;
         done_edge      = close_edge + 2;
         recovered_edge = close_edge + RecoveryCycles;
         model_active   = 1'b1;
@@ -187,7 +197,7 @@ module ariel_ctrl_tb;
             model_reset();
         end else begin
             sample = out;
-            if (model_active && edge_number > open_edge && edge_number <= close_edge && sample && !last_sample)
+            if (model_active && edge_number > fire_edge && edge_number <= close_edge && sample && !last_sample)
                 model_rise = 1'b1;
             last_sample = sample;
             expect_done = 1'b0;
@@ -209,7 +219,8 @@ module ariel_ctrl_tb;
                 model_start(wake_cycles, listen_cycles);
             end
             expect_en    = model_active;
-            expect_clear = model_active && edge_number >= clear_edge && edge_number < open_edge;
+            expect_clear = model_active && edge_number >= clear_edge && edge_number < settle_edge;
+            expect_fire  = model_active && edge_number >= fire_edge && edge_number < fire_edge + FireCycles;
             expect_busy  = model_active || model_queued;
         end
     end
@@ -219,7 +230,8 @@ module ariel_ctrl_tb;
     function automatic int model_phase();
         if (!model_active) return PhaseIdle;
         if (edge_number < clear_edge) return PhaseWake;
-        if (edge_number < open_edge) return PhaseClear;
+        if (edge_number < settle_edge) return PhaseClear;
+        if (edge_number < fire_edge) return PhaseSettle;
         if (edge_number < close_edge) return PhaseListen;
         return PhaseDrain;
     endfunction
@@ -228,11 +240,13 @@ module ariel_ctrl_tb;
     always @(negedge clk) begin
         if (checking) begin
             cycles = cycles + 1;
-            if ({en, clear, busy, done, hit} !== {expect_en, expect_clear, expect_busy, expect_done, expect_hit})
-                fail($sformatf("en clear busy done hit = %b%b%b%b%b, model %b%b%b%b%b",
-                               en, clear, busy, done, hit,
-                               expect_en, expect_clear, expect_busy, expect_done, expect_hit));
+            if ({en, clear, fire, busy, done, hit} !==
+                {expect_en, expect_clear, expect_fire, expect_busy, expect_done, expect_hit})
+                fail($sformatf("en clear fire busy done hit = %b%b%b%b%b%b, model %b%b%b%b%b%b",
+                               en, clear, fire, busy, done, hit,
+                               expect_en, expect_clear, expect_fire, expect_busy, expect_done, expect_hit));
             if (clear && !en) fail("clear is high while en is low");
+            if (fire && (!en || !rst_n)) fail("fire is high while en or rst_n is low");
             if (rst_n && request && done) requests_on_done = requests_on_done + 1;
             if (rst_n && request && model_active && edge_number == done_edge - 1)
                 requests_before_done = requests_before_done + 1;
@@ -241,20 +255,20 @@ module ariel_ctrl_tb;
 
     // channel: out is held low while clear is high or en is low, and holds once its edge has come
     int  shot_number = 0;
-    int  fire_token = 0;
-    int  fire_next = 0;
+    int  rise_token = 0;
+    int  rise_next = 0;
     int  shot_plan;
     bit  plan_valid = 1'b0;
     bit  stuck = 1'b0;
     int  fixed_plan = -1;
 
-    task automatic fire_at(input real when);
-        fire_next = fire_next + 1;
-        fire_token <= #(when - $realtime) shot_number * 4 + (fire_next % 4);
+    task automatic rise_at(input real when);
+        rise_next = rise_next + 1;
+        rise_token <= #(when - $realtime) shot_number * 4 + (rise_next % 4);
     endtask
 
-    always @(fire_token) begin
-        if (fire_token / 4 == shot_number && rst_n && en && !clear) out = 1'b1;
+    always @(rise_token) begin
+        if (rise_token / 4 == shot_number && rst_n && en && !clear) out = 1'b1;
     end
 
     always @(posedge clear or negedge en) begin
@@ -283,7 +297,8 @@ module ariel_ctrl_tb;
     always @(posedge en) begin
         real start_time;
         real clear_time;
-        real open_time;
+        real settle_time;
+        real fire_time;
         int  wake_length;
         shot_number = shot_number + 1;
         shots       = shots + 1;
@@ -292,29 +307,32 @@ module ariel_ctrl_tb;
         plan_shots[shot_plan] = plan_shots[shot_plan] + 1;
         start_time  = $realtime;
         clear_time  = start_time + (clear_edge - start_edge) * Period;
-        open_time   = clear_time + ClearCycles * Period;
+        settle_time = clear_time + ClearCycles * Period;
+        fire_time   = settle_time + SettleCycles * Period;
         wake_length = clear_edge - start_edge;
         case (shot_plan)
             PlanInside:
-                fire_at(open_time + pick(0, shot_listen - 1) * Period + offset(0.5, 19.5));
+                rise_at(fire_time + pick(0, shot_listen - 1) * Period + offset(0.5, 19.5));
             PlanFirst:
-                fire_at(open_time + offset(0.5, 3.0));
+                rise_at(fire_time + offset(0.5, 3.0));
             PlanLast:
-                fire_at(open_time + (shot_listen - 1) * Period + offset(17.0, 19.5));
+                rise_at(fire_time + (shot_listen - 1) * Period + offset(17.0, 19.5));
             PlanJustAfter:
-                fire_at(open_time + shot_listen * Period + offset(0.5, 3.0));
+                rise_at(fire_time + shot_listen * Period + offset(0.5, 3.0));
             PlanAfter:
-                fire_at(open_time + (shot_listen + 1 + pick(0, 2)) * Period + offset(0.5, 19.5));
+                rise_at(fire_time + (shot_listen + 1 + pick(0, 2)) * Period + offset(0.5, 19.5));
             PlanBefore:
-                fire_at(start_time + pick(0, wake_length - 1) * Period + offset(0.5, 19.5));
+                rise_at(start_time + pick(0, wake_length - 1) * Period + offset(0.5, 19.5));
             PlanDuringClear:
-                fire_at(clear_time + pick(0, ClearCycles - 1) * Period + offset(0.5, 19.5));
+                rise_at(clear_time + pick(0, ClearCycles - 1) * Period + offset(0.5, 19.5));
             PlanBeforeAndInside: begin
-                fire_at(start_time + pick(0, wake_length - 1) * Period + offset(0.5, 19.5));
-                fire_at(open_time + pick(0, shot_listen - 1) * Period + offset(0.5, 19.5));
+                rise_at(start_time + pick(0, wake_length - 1) * Period + offset(0.5, 19.5));
+                rise_at(fire_time + pick(0, shot_listen - 1) * Period + offset(0.5, 19.5));
             end
             PlanStuck:
                 stick_at(start_time + pick(0, wake_length - 1) * Period + offset(0.5, 19.5));
+            PlanSettle:
+                rise_at(settle_time + pick(0, SettleCycles - 1) * Period + offset(0.5, 19.5));
             default: ;
         endcase
     end
@@ -323,25 +341,37 @@ module ariel_ctrl_tb;
         return plan == PlanInside || plan == PlanFirst || plan == PlanLast || plan == PlanBeforeAndInside;
     endfunction
 
-    // the plan alone decides hit or miss, apart from the model
+    // triggers, counted from en rising
+    int fires_in_shot = 0;
+    int fires = 0;
+
+    always @(posedge en) fires_in_shot = 0;
+
+    // the plan alone decides hit or miss, apart from the model, and every shot fires once
     always @(negedge clk) begin
         if (checking && done && plan_valid) begin
             if (hit !== plan_hits(shot_plan))
                 fail($sformatf("channel plan %0d gave hit = %b", shot_plan, hit));
+            if (fires_in_shot != 1) fail($sformatf("%0d triggers in a shot", fires_in_shot));
             if (hit === 1'b1) hits = hits + 1;
             plan_valid = 1'b0;
         end
     end
 
-    // clear width and recovery in time, apart from the model
+    // clear width, trigger time and width, and recovery in time, apart from the model
     realtime clear_rise_time;
+    realtime clear_fall_time;
+    realtime fire_rise_time;
     realtime window_end_time;
     bit      window_known = 1'b0;
+    bit      clear_fall_known = 1'b0;
     bit      reset_in_clear = 1'b0;
+    bit      reset_in_fire = 1'b0;
 
     always @(posedge clear) begin
-        clear_rise_time = $realtime;
-        reset_in_clear  = 1'b0;
+        clear_rise_time  = $realtime;
+        reset_in_clear   = 1'b0;
+        clear_fall_known = 1'b0;
         if (window_known && $realtime - window_end_time < RecoveryCycles * Period - 0.001)
             fail($sformatf("clear %0.1f ns after the last window", $realtime - window_end_time));
     end
@@ -349,14 +379,37 @@ module ariel_ctrl_tb;
     always @(negedge clear) begin
         if (!reset_in_clear && $realtime - clear_rise_time < 100.0)
             fail($sformatf("clear lasted %0.1f ns", $realtime - clear_rise_time));
-        window_end_time = $realtime + shot_listen * Period;
-        window_known    = rst_n;
+        clear_fall_time  = $realtime;
+        clear_fall_known = rst_n;
+    end
+
+    always @(posedge fire) begin
+        fire_rise_time = $realtime;
+        reset_in_fire  = 1'b0;
+        fires          = fires + 1;
+        fires_in_shot  = fires_in_shot + 1;
+        if (!clear_fall_known)
+            fail("fire rose with no clear before it in the shot");
+        else if ($realtime - clear_fall_time < 200.0 ||
+                 $realtime - clear_fall_time > SettleCycles * Period + 0.001)
+            fail($sformatf("fire rose %0.1f ns after clear fell", $realtime - clear_fall_time));
+        clear_fall_known = 1'b0;
+        window_end_time  = $realtime + shot_listen * Period;
+        window_known     = 1'b1;
+    end
+
+    always @(negedge fire) begin
+        if (!reset_in_fire && ($realtime - fire_rise_time < FireCycles * Period - 0.001 ||
+                               $realtime - fire_rise_time > FireCycles * Period + 0.001))
+            fail($sformatf("fire lasted %0.1f ns", $realtime - fire_rise_time));
     end
 
     always @(negedge rst_n) begin
-        reset_in_clear = 1'b1;
-        window_known   = 1'b0;
-        plan_valid     = 1'b0;
+        reset_in_clear   = 1'b1;
+        reset_in_fire    = 1'b1;
+        window_known     = 1'b0;
+        clear_fall_known = 1'b0;
+        plan_valid       = 1'b0;
     end
 
     // stimulus, driven 2 ns after each rising edge
@@ -512,14 +565,14 @@ module ariel_ctrl_tb;
         if (zero_wake < 20 || zero_listen < 20) fail("too few zero lengths");
         if (longest_wake < 5 || longest_listen < 5) fail("too few lengths of 255");
 
-        $display("cycles %0d, shots %0d, hits %0d", cycles, shots, hits);
-        $display("shots by channel plan (none inside first last just-after after before during-clear before-and-inside stuck):");
-        $display("  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", plan_shots[0], plan_shots[1], plan_shots[2],
+        $display("cycles %0d, shots %0d, triggers %0d, hits %0d", cycles, shots, fires, hits);
+        $display("shots by channel plan (none inside first last just-after after before during-clear before-and-inside stuck settle):");
+        $display("  %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", plan_shots[0], plan_shots[1], plan_shots[2],
                  plan_shots[3], plan_shots[4], plan_shots[5], plan_shots[6], plan_shots[7], plan_shots[8],
-                 plan_shots[9]);
-        $display("resets by state (idle wake clear listen drain): %0d %0d %0d %0d %0d, with a request held %0d",
+                 plan_shots[9], plan_shots[10]);
+        $display("resets by state (idle wake clear settle listen drain): %0d %0d %0d %0d %0d %0d, with a request held %0d",
                  reset_phases[0], reset_phases[1], reset_phases[2], reset_phases[3], reset_phases[4],
-                 resets_with_request_held);
+                 reset_phases[5], resets_with_request_held);
         $display("requests held %0d, dropped %0d, on done %0d, before done %0d, back to back %0d",
                  held_requests, dropped_requests, requests_on_done, requests_before_done, back_to_back);
         $display("clears held by recovery %0d, zero wake %0d, zero listen %0d, wake 255 %0d, listen 255 %0d",

@@ -9,7 +9,7 @@ import numpy as np
 from ariel.measure import MeasureError, crossings, pulse_starts, read_waveforms
 
 RECORD = "sequence.txt"
-SIGNALS = ["i(vsense)", "v(out)", "v(en)", "v(clear)", "v(done)", "v(hit)"]
+SIGNALS = ["i(vsense)", "v(out)", "v(en)", "v(clear)", "v(fire)", "v(done)", "v(hit)"]
 RESULTS = {"hit": True, "miss": False}
 
 # hit is valid with done, a one-cycle strobe of the 50 MHz clock, so it is read half a period after done rises
@@ -27,8 +27,26 @@ def pulses(time, level, threshold):
     return pairs
 
 
+def trigger_after_clear(clear_falls, trigger_rises):
+    """Least time from clear falling to the trigger over the triggers, or None where a trigger has no fall
+    of clear of its own (after the trigger before it) or there is no trigger."""
+    if not trigger_rises:
+        return None
+    least = None
+    previous = -np.inf
+    for rise in trigger_rises:
+        own = [fall for fall in clear_falls if previous < fall < rise]
+        if not own:
+            return None
+        gap = rise - own[-1]
+        least = gap if least is None else min(least, gap)
+        previous = rise
+    return least
+
+
 def sequence(folder, vdd, expected):
-    """wrong_reports, clear_ns and pulse_after_clear_ns of one run.
+    """wrong_reports, clear_ns, trigger_after_clear_ns, pulse_after_clear_ns and pulse_after_trigger_ns
+    of one run.
 
     A shot's report is the level of hit half a clock period after its done strobe rises. wrong_reports
     counts the reports that differ from the expected results, the expected shots that got no done, and
@@ -64,12 +82,25 @@ def sequence(folder, vdd, expected):
     else:
         print(f"clear_ns not computed: {len(clears)} clear pulse(s), {len(widths)} complete")
 
+    clear_falls = [fall for _, fall in clears if fall is not None]
+    triggers = [rise for rise, _ in pulses(time, waves["v(fire)"], half)]
+    gap = trigger_after_clear(clear_falls, triggers)
+    if gap is not None:
+        figures["trigger_after_clear_ns"] = gap * 1e9
+    else:
+        print(f"trigger_after_clear_ns not computed: {len(triggers)} trigger(s), not each after a clear of its own")
+
     starts, _ = pulse_starts(time, waves["i(vsense)"], path)
-    falls = [fall for _, fall in clears if fall is not None and fall < starts[0]]
+    falls = [fall for fall in clear_falls if fall < starts[0]]
     if falls:
         figures["pulse_after_clear_ns"] = (starts[0] - falls[-1]) * 1e9
     else:
         print("pulse_after_clear_ns not computed: no clear ended before the input pulse")
+    fired = [rise for rise in triggers if rise < starts[0]]
+    if fired:
+        figures["pulse_after_trigger_ns"] = (starts[0] - fired[-1]) * 1e9
+    else:
+        print("pulse_after_trigger_ns not computed: no trigger before the input pulse")
     return figures
 
 

@@ -2,19 +2,20 @@
 
 module sequence_top (
   input  wire [0:0] sense,
-  output wire [4:0] drive
+  output wire [5:0] drive
 );
 
-  // 1.2 us of wake covers the channel's 0.8 to 1.0 us, and 0.6 us of listening holds the pulse
+  // 1.2 us of wake covers the channel's 0.8 to 1.0 us, and 0.4 us of listening from the trigger holds
+  // the echo and the channel's edge
   localparam logic [7:0] WAKE_CYCLES = 8'd60;
-  localparam logic [7:0] LISTEN_CYCLES = 8'd30;
+  localparam logic [7:0] LISTEN_CYCLES = 8'd20;
   localparam int SHOTS = 2;
   localparam int IDLE_CYCLES = 4;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic request;
-  logic en, clear, busy, done, hit;
+  logic en, clear, fire, busy, done, hit;
   int shots;
   int idle;
 
@@ -54,11 +55,12 @@ module sequence_top (
     .out(sense[0]),
     .en(en),
     .clear(clear),
+    .fire(fire),
     .busy(busy),
     .done(done),
     .hit(hit)
   );
 
-  assign drive = {en, clear, busy, done, hit};
+  assign drive = {en, clear, fire, busy, done, hit};
 
 endmodule

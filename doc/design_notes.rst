@@ -552,8 +552,8 @@ A function that Yosys rejects
 
 Vector bit order in d_cosim
    ``d_cosim`` maps a vector's bits most significant first, which a small test showed before the
-   ``sequence`` bench was written. ``d_out[0]`` is therefore ``drive[4]``, which is ``en``, and the bench's
-   port list follows that order.
+   ``sequence`` bench was written. ``d_out[0]`` is therefore the top bit of ``drive``, which is ``en``, and
+   the bench's port list follows that order.
 
 Testbenches
 -----------

@@ -109,8 +109,8 @@ Operating conditions
      -
      - 100
      - fF
-   * - time from ``clear`` falling to the pulse
-     - 200
+   * - time from ``fire`` rising to the pulse
+     - 0
      -
      -
      - ns
@@ -133,16 +133,20 @@ threshold never arms, so it gives no edge, and a comparator edge that comes afte
 disarmed.
 
 Note that the coupling holds about 7 % of each pulse's peak and releases it with a 0.5 us time constant.
-``clear`` empties it, so the next ``clear`` must come at least 1 us after a pulse. The 200 ns between
-``clear`` falling and a pulse lets the charge injected by the equalize gates die away.
+``clear`` empties it, so the next ``clear`` must come at least 1 us after a pulse. The charge injected by
+the equalize gates needs 200 ns after ``clear`` falls to die away, and the channel benches place their
+pulses 210 ns after ``clear``. The shot controller keeps this gap. It raises the laser trigger ``fire``
+220 ns after ``clear`` falls and opens the listen window with it, so the pulse must follow the trigger,
+and no other timing of the pulse against ``clear`` is required.
 
 Shot controller
 ---------------
 
 ``ariel_ctrl`` (``rtl/ariel_ctrl.sv``) runs one shot of the channel at a time on the sensor's 50 MHz clock.
-A request raises ``en``, waits the programmed wake time, pulses ``clear``, opens the listen window, judges
-``out`` through a two-flop synchroniser, reports hit or miss with ``done`` and lowers ``en``. ``en`` and
-``clear`` are each the output of a flop, so they cannot glitch. Every flop is reset by ``rst_n``.
+A request raises ``en``, waits the programmed wake time, pulses ``clear``, raises the laser trigger
+``fire`` once the equalize charge has died away, opens the listen window with it, judges ``out`` through a
+two-flop synchroniser, reports hit or miss with ``done`` and lowers ``en``. ``en``, ``clear`` and ``fire``
+are each the output of a flop, so they cannot glitch. Every flop is reset by ``rst_n``.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +187,10 @@ A request raises ``en``, waits the programmed wake time, pulses ``clear``, opens
      - output
      - 1
      - channel clear
+   * - fire
+     - output
+     - 1
+     - laser trigger, high for 2 periods once a shot
    * - busy
      - output
      - 1
@@ -204,7 +212,7 @@ A request raises ``en``, waits the programmed wake time, pulses ``clear``, opens
      - function
    * - state
      - 3
-     - idle, wake, clear, listen or drain
+     - idle, wake, clear, settle, listen or drain
    * - count
      - 8
      - periods left in the present state
@@ -214,6 +222,9 @@ A request raises ``en``, waits the programmed wake time, pulses ``clear``, opens
    * - recovery
      - 6
      - periods left before the next ``clear`` may rise
+   * - fire_left
+     - 1
+     - ``fire`` stays high for one more period
    * - held, held_wake, held_listen
      - 1, 8, 8
      - a request held during a shot, with its two lengths
@@ -226,6 +237,9 @@ A request raises ``en``, waits the programmed wake time, pulses ``clear``, opens
    * - seen
      - 1
      - a rising edge of ``out`` was judged inside the window
+   * - en, clear, fire, busy, done, hit
+     - 1 each
+     - the outputs
 
 The rising edge of ``clk`` that samples a request also raises ``en``. W and L of 0 are served as 1.
 
@@ -241,7 +255,13 @@ The rising edge of ``clk`` that samples a request also raises ``en``. W and L of
    * - ``clear`` high
      - 6
      - 120 ns
-   * - ``clear`` falling to the end of the window (listen)
+   * - ``clear`` falling to ``fire`` rising (settle)
+     - 11
+     - 220 ns
+   * - ``fire`` high
+     - 2
+     - 40 ns
+   * - ``fire`` rising to the end of the window (listen)
      - L
      - 20 ns to 5.1 us
    * - end of the window to ``done``, with ``en`` falling on the same edge
@@ -255,17 +275,21 @@ The rising edge of ``clk`` that samples a request also raises ``en``. W and L of
      - 20 ns
 
 ``clear`` lasts one period more than the channel's 100 ns, so that unequal rise and fall delays on its net
-cannot shorten it below 100 ns. A hit is a rising edge of the synchronised ``out`` inside the window. The
-window flag passes through two flops alongside the samples, so the synchroniser's latency moves the
-judgement but not the window, and an ``out`` that is already high when the window opens is a miss. An edge
-within a flop's setup and hold time of the first or last window edge may fall either way.
+cannot shorten it below 100 ns. ``fire`` rises one period later than the channel's 200 ns after ``clear``
+falls, so that unequal delays on the ``clear`` and ``fire`` nets cannot bring an echo closer to ``clear`` than
+200 ns. The window holds the edges of ``out`` after the clock edge that raises ``fire``, up to L periods
+later, and a hit is a rising edge of the synchronised ``out`` inside it. The window flag passes through two
+flops alongside the samples, so the synchroniser's latency moves the judgement but not the window, and an
+``out`` that is already high when the window opens (after an edge between ``clear`` and the trigger, for
+example) is a miss. An edge within a flop's setup and hold time of the first or last window edge may fall
+either way.
 
-A request during a shot is held one deep with its own lengths, and further requests are dropped while one
-is held. The held request starts one period after ``done`` and its ``clear`` still waits out the recovery.
-Note that the controller does not hold W to the channel's wake-up: a timed shot needs W of at least 50
-(1 us, against 0.8 to 1.0 us measured), and smaller values are accepted for test. A reset clears the held
-request and the recovery, so the first shot after a reset can clear the channel sooner than 1 us after a
-window that the reset cut short.
+A request during a shot is held one deep with its own lengths, and further requests are dropped while one is
+held. The held request starts one period after ``done`` and its ``clear`` still waits out the recovery. Note
+that the controller does not hold W to the channel's wake-up: a timed shot needs W of at least 50 (1 us,
+against 0.8 to 1.0 us measured), and smaller values are accepted for test. A reset clears the held request and
+the recovery, so the first shot after a reset can clear the channel sooner than 1 us after a window that the
+reset cut short. ``fire`` is low during reset and outside a shot.
 
 Electrical characteristics
 --------------------------

@@ -185,22 +185,25 @@ capacitors against the transistors) are kept in `corners/crossed.toml` and run b
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | photodiode; positive current flows into `inp` and out of `inn`; 0 to 5 uA of DC current on top of the pulses |
 | en | input | high to run, low for power-down |
-| clear | input | high for at least 100 ns, at least 1 us after a pulse, and low again at least 200 ns before the next pulse; resets `out` and equalizes the coupling |
+| clear | input | high for at least 100 ns, at least 1 us after a pulse; resets `out` and equalizes the coupling |
 | thr | input | arming threshold, referred to `vcm` (20 mV above it in every testbench) |
 | vcm | output | detector common-mode reference, 0.61 vdd, off in power-down |
 | out | output | rises at the timing point and holds until `clear` or `en` low; drives 100 fF |
 | armed | output | high during the arming window |
 
-The 200 ns after `clear` lets the charge injected by the equalize gates die away; a shot sooner than that
-can move by tens of ps.
+The channel needs 200 ns after `clear` falls for the charge injected by the equalize gates to die away, and a
+shot sooner than that can move by tens of ps. The shot controller keeps this gap itself. It fires the laser
+with its `fire` output 220 ns after `clear` falls and opens the listen window from that trigger, so the pulse
+must follow the trigger, and no other timing of the pulse against `clear` is required.
 
 ## Shot controller
 
 `rtl/ariel_ctrl.sv` runs one shot of the channel at a time on the sensor's 50 MHz clock. A request raises
-`en`, waits the programmed wake time, pulses `clear`, opens the listen window, judges `out` through a
-two-flop synchroniser, reports hit or miss with `done` and lowers `en`. `en` and `clear` drive the channel
-directly, so each is the output of its own flop and cannot glitch. Every flop is reset by `rst_n`, and the
-RTL has no initial values.
+`en`, waits the programmed wake time, pulses `clear`, waits for the equalize charge to die away, raises
+the laser trigger `fire`, opens the listen window with it, judges `out` through a two-flop synchroniser,
+reports hit or miss with `done` and lowers `en`. `en` and `clear` drive the channel and `fire` the laser
+driver directly, so each is the output of its own flop and cannot glitch. Every flop is reset by `rst_n`,
+and the RTL has no initial values.
 
 | port | direction | width | function |
 | --- | --- | --- | --- |
@@ -212,22 +215,24 @@ RTL has no initial values.
 | out | input | 1 | the channel's timing output, asynchronous |
 | en | output | 1 | channel enable |
 | clear | output | 1 | channel clear |
+| fire | output | 1 | laser trigger, high for 2 periods once a shot |
 | busy | output | 1 | a shot is running or a request is held |
 | done | output | 1 | high for one period when the result is valid |
 | hit | output | 1 | result, valid with `done` and held until the next `done` |
 
 | register | width | function |
 | --- | --- | --- |
-| state | 3 | idle, wake, clear, listen or drain |
+| state | 3 | idle, wake, clear, settle, listen or drain |
 | count | 8 | periods left in the present state |
 | listen_last | 8 | L - 1 of the running shot |
 | recovery | 6 | periods left before the next `clear` may rise |
+| fire_left | 1 | `fire` stays high for one more period |
 | held, held_wake, held_listen | 1, 8, 8 | the request held during a shot, with its two lengths |
 | out_meta, out_sync | 1, 1 | synchroniser on `out` |
 | out_last | 1 | previous synchronised sample, for the rising edge |
 | sampled_in_window, judged_in_window | 1, 1 | window flag, delayed alongside the synchroniser |
 | seen | 1 | a rising edge was judged inside the window |
-| en, clear, busy, done, hit | 1 each | the outputs |
+| en, clear, fire, busy, done, hit | 1 each | the outputs |
 
 ### Timing
 
@@ -238,23 +243,29 @@ L taken as 1 where they are programmed as 0.
 | --- | --- | --- |
 | `en` rising to `clear` rising (wake) | W, longer while the recovery runs | 20 ns to 5.1 us |
 | `clear` high | 6 | 120 ns |
-| `clear` falling to the end of the window (listen) | L | 20 ns to 5.1 us |
+| `clear` falling to `fire` rising (settle) | 11 | 220 ns |
+| `fire` high | 2 | 40 ns |
+| `fire` rising to the end of the window (listen) | L | 20 ns to 5.1 us |
 | end of the window to `done`, with `en` falling on the same edge | 2 | 40 ns |
 | end of the window to the next `clear` rising (recovery) | at least 50 | 1 us |
 | `en` low between two shots | at least 1 | 20 ns |
 
-`clear` lasts 6 periods, one more than the 100 ns that the channel needs, so that unequal rise and fall
-delays on the `clear` net cannot make the pulse shorter than 100 ns. The controller does not enforce the
-channel's own wake-up, which takes 0.8 to 1.0 us from `en` rising. A timed shot needs W of at least 50,
-and smaller values are accepted for test.
+`clear` lasts 6 periods, one more than the 100 ns that the channel needs, so that unequal rise and fall delays
+on the `clear` net cannot make the pulse shorter than 100 ns. For the same reason `fire` rises 11 periods
+after `clear` falls, one more than the channel's 200 ns, so that unequal delays on the `clear` and `fire` nets
+cannot bring an echo within 200 ns of `clear` falling at the channel. `fire` falls before `en`, even with L of
+1, because `done` and `en` falling come two periods after the window. The controller does not enforce the
+channel's own wake-up, which takes 0.8 to 1.0 us from `en` rising. A timed shot needs W of at least 50, and
+smaller values are accepted for test.
 
-The window holds the edges of `out` that come after the clock edge on which `clear` falls and no later than
-the edge L periods after it. `out` is sampled on every edge by `out_meta`, and a hit is a sample of 1 taken
-on one of the L window edges whose previous sample was 0. The window flag is delayed by the same two flops
-as the samples, so the synchroniser's latency moves the judgement but not the window. The two periods of
-drain after the window bring its last sample through the synchroniser before `done`. An `out` that is
-already high when the window opens is therefore a miss, as is an edge in the period after the window.
-An edge within a flop's setup and hold time of the first or last window edge may fall either way.
+The window holds the edges of `out` that come after the clock edge on which `fire` rises and no later than the
+edge L periods after it. `out` is sampled on every edge by `out_meta`, and a hit is a sample of 1 taken on one
+of the L window edges whose previous sample was 0. The window flag is delayed by the same two flops as the
+samples, so the synchroniser's latency moves the judgement but not the window. The two periods of drain after
+the window bring its last sample through the synchroniser before `done`. An `out` that is already high when
+the window opens, after an edge between `clear` falling and the trigger for example, is therefore a miss, as
+is an edge in the period after the window. An edge within a flop's setup and hold time of the first or last
+window edge may fall either way.
 
 ### Requests and reset
 
@@ -265,8 +276,8 @@ that period, and its `clear` still waits out the 1 us of recovery. A request in 
 is high is taken as in idle and starts on the next edge. `busy` rises with `en` and falls with `done`,
 unless a request is held, in which case it stays high.
 
-`rst_n` clears every flop at once, so `en`, `clear`, `busy`, `done` and `hit` are low during reset. The
-held request and the recovery time are cleared too, so the first shot after a reset can clear the channel
+`rst_n` clears every flop at once, so `en`, `clear`, `fire`, `busy`, `done` and `hit` are low during reset.
+The held request and the recovery time are cleared too, so the first shot after a reset can clear the channel
 sooner than 1 us after a window that the reset cut short.
 
 ### Verification
@@ -274,40 +285,43 @@ sooner than 1 us after a window that the reset cut short.
 `sh benches/logic/run.sh` (the `logic` bench) compiles both testbenches from source with Icarus into
 `build/logic/` and runs them. `benches/logic/ariel_ctrl_tb.sv` checks every output on every cycle against a
 reference model in the testbench, which computes each shot as a schedule of clock edges. A channel model
-drives `out` low while `clear` is high or `en` is low, and raises it at a time drawn from ten plans for
-each shot: no edge, inside the window, in its first or last period, just after it, later, during the wake,
-during `clear`, during the wake and inside the window, and held high through `clear`. Apart from the model,
-the testbench checks hit or miss against the plan, the width of `clear`, `clear` only with `en`, and the
-recovery in time. It covers requests during a shot, on and before the `done` period, held high for back to
-back shots, lengths of 0, 1, 2, 255 and random values, and reset asserted in each of the five states with
-and without a held request, with a fixed seed. Coverage bins that are hit too few times count as
-failures. `benches/logic/ariel_ctrl_reset_tb.sv` starts with every input and flop unknown, asserts reset,
-and counts unknown outputs on every cycle afterwards while it runs shots and asserts reset again with
-unknown inputs.
+drives `out` low while `clear` is high or `en` is low, and raises it at a time drawn from eleven plans for
+each shot, placed against the trigger: no edge, inside the window, in its first or last period, just after it,
+later, during the wake, during `clear`, between `clear` falling and the trigger, during the wake and inside
+the window, and held high through `clear`. Apart from the model, the testbench checks hit or miss against the
+plan, the width of `clear`, `clear` and `fire` only with `en` and out of reset, the time of `fire` after
+`clear` falls (at least 200 ns and exactly 11 periods), the width of `fire` (exactly 2 periods), exactly one
+trigger in every shot, and the recovery in time from the end of the window. It covers requests during a shot,
+on and before the `done` period, held high for back to back shots, lengths of 0, 1, 2, 255 and random values,
+and reset asserted in each of the six states with and without a held request, with a fixed seed. Coverage bins
+that are hit too few times count as failures. `benches/logic/ariel_ctrl_reset_tb.sv` starts with every input
+and flop unknown, asserts reset, and counts unknown outputs on every cycle afterwards while it runs shots and
+asserts reset again with unknown inputs.
 
-`sh flow/run.sh` (the `flow` bench) takes the controller through the stock OpenROAD flow scripts on
-sky130hd with `flow/config.mk` and `flow/ariel_ctrl.sdc`, entirely under `build/flow/`, with `OR_SEED` fixed
-and `NUM_CORES` from the environment (2 by default). The flow repairs at the ss_n40C_1v60 and ff_n40C_1v95
-Liberty corners. The script then times the routed database in OpenSTA with one corner loaded at a time
-(`flow/sta.tcl`), with parasitics extracted by OpenRCX from the PDK's max (slow) and min (fast) calibre
-rules, and counts detailed-route violations and unrouted nets. The SDC sets a 20 ns clock, a 5 % derate on
-early and late paths, 8 ns of input and output delay (1 ns and 0 ns minimum), and bounds `out`, which is
-asynchronous, to one period into the synchroniser with no hold check.
+`sh flow/run.sh` (the `flow` bench) takes the controller through the stock OpenROAD flow scripts on sky130hd
+with `flow/config.mk` and `flow/ariel_ctrl.sdc`, entirely under `build/flow/`, with `OR_SEED` fixed and
+`NUM_CORES` from the environment (2 by default). The flow repairs at the ss_n40C_1v60 and ff_n40C_1v95 Liberty
+corners. The script then times the routed database in OpenSTA with one corner loaded at a time
+(`flow/sta.tcl`), with parasitics extracted by OpenRCX from the PDK's max (slow) and min (fast) calibre rules,
+and counts detailed-route violations and unrouted nets. The SDC sets a 20 ns clock, a 5 % derate on early and
+late paths, 8 ns of input and output delay (1 ns and 0 ns minimum), the output delay on every output including
+`fire`, and bounds `out`, which is asynchronous, to one period into the synchroniser with no hold check.
 
 | figure | limit | value |
 | --- | --- | --- |
-| mismatching cycles and failed checks of the testbench | 0 | 0 (244,517 cycles, 1,744 shots) |
+| mismatching cycles and failed checks of the testbench | 0 | 0 (256,029 cycles, 1,709 shots, 1,628 triggers) |
 | unknown outputs after reset | 0 | 0 |
-| setup slack at slow (ns) | at least 0 | 6.677 |
-| hold slack at slow (ns) | at least 0 | 0.650 |
-| setup slack at fast (ns) | at least 0 | 10.527 |
-| hold slack at fast (ns) | at least 0 | 0.160 |
+| setup slack at slow (ns) | at least 0 | 7.020 |
+| hold slack at slow (ns) | at least 0 | 0.620 |
+| setup slack at fast (ns) | at least 0 | 10.557 |
+| hold slack at fast (ns) | at least 0 | 0.149 |
 | detailed-route violations and unrouted nets | 0 | 0 |
 
-These figures come from `signoff sim signoff/ariel.toml logic --corner tt` and `... flow --corner tt`.
-The planted logic fault (`tests/faults/synchroniser_bypass.patch`) feeds the synchroniser's second flop
-from `out` directly, which judges the window one period late. `signoff run signoff/ariel.toml --only
-faults` reports it caught by `logic_bench` with 65,010 failures.
+These figures come from `signoff sim signoff/ariel.toml logic --corner tt` and `... flow --corner tt` on the
+controller with the trigger. The shots cut short by a reset before their trigger account for the
+difference between shots and triggers. The planted logic fault (`tests/faults/synchroniser_bypass.patch`)
+feeds the synchroniser's second flop from `out` directly, which judges the window one period late. Applied
+by hand to a copy of the sources, it made `sh benches/logic/run.sh` report 57,557 failures.
 
 ## Testbenches and CI time
 
@@ -349,22 +363,28 @@ The `sequence` bench runs the shot controller `ariel_ctrl` on the whole transist
 Icarus simulates the controller inside ngspice through the XSPICE model `d_cosim`, from the image that
 `make rtl` compiles. The image's top, `benches/sequence_top.sv`, joins the controller's ports into one input
 and one output vector, makes the 50 MHz clock, the reset and two requests, and holds the settings: a wake
-time of 60 periods (1.2 us, against the channel's 0.8 to 1.0 us) and a listen window of 30 periods (0.6 us).
-`en` and `clear` reach the channel through sky130_fd_sc_hd__buf_2 cells on the channel's supply, and `out`
-returns through an ADC bridge. The first shot carries a 20 uA pulse 300 ns after `clear` falls and must be
-reported as a hit. The second wakes the channel again from power-down with no pulse and must be a miss.
+time of 60 periods (1.2 us, against the channel's 0.8 to 1.0 us) and a listen window of 20 periods (0.4 us
+from the trigger). `en` and `clear` reach the channel, and `fire` the laser driver's input, through
+sky130_fd_sc_hd__buf_2 cells on the channel's supply, and `out` returns through an ADC bridge. The first
+shot carries a 20 uA pulse placed as the echo of its trigger, 80 ns after the clock edge that raises
+`fire` (1.67 us, from the bench's fixed schedule of reset, requests and lengths), and must be reported as a
+hit. The second wakes the channel again from power-down with no pulse and must be a miss.
 `ariel/sequence.py` reads each report as `hit` half a clock period after `done` rises.
 
 | figure | meaning | limit |
 | --- | --- | --- |
 | `wrong_reports` | reports that differ from hit then miss, plus a missing or extra `done` | 0 |
 | `clear_ns` | least width of `clear` at the channel's pin | at least 100 |
+| `trigger_after_clear_ns` | least time from `clear` falling at the channel's pin to `fire` rising at its buffer, over both shots | at least 200 |
 | `pulse_after_clear_ns` | time from `clear` falling to the pulse | at least 200 |
+| `pulse_after_trigger_ns` | time from `fire` rising to the pulse, printed only | |
 
 The clock is made in the Icarus image rather than by an XSPICE source, because `d_cosim` advances Icarus at
 every accepted analog step and a bridged clock would add two input events a period. Only hit or miss is
-judged, so the bench runs with a 1 ns step limit. Run alone with `signoff sim` at tt, slow and fast, the
-controller reported hit then miss (`wrong_reports` 0), with `clear` 120 ns wide and the pulse 298 ns after it.
+judged, so the bench runs with a 1 ns step limit. `signoff sim signoff/ariel.toml sequence --corner tt`
+reported hit then miss (`wrong_reports` 0), with `clear` 120.1 ns wide, the trigger 219.8 ns after `clear`
+falls, and the pulse 298.2 ns after `clear` and 78.4 ns after the trigger. The slow and fast corners were
+not run with the trigger.
 
 ## Files
 

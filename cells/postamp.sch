@@ -36,18 +36,18 @@ C {devices/lab_pin.sym} 960 -900 0 0 {name=l14 lab=pd}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1000 -900 0 0 {name=l16 lab=vss}
 T {parks the tails in pd} 1020 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -900 0 0 {name=M1A L=0.25 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -900 0 0 {name=M1A L=0.25 W=180 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -930 0 0 {name=l17 lab=o1n}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 1260 -870 0 0 {name=l19 lab=s1a}
 C {devices/lab_pin.sym} 1260 -900 0 0 {name=l20 lab=s1a}
 T {lvt, body on source in deep nwell} 1280 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -900 0 0 {name=M1B L=0.25 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -900 0 0 {name=M1B L=0.25 W=180 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -930 0 0 {name=l21 lab=o1p}
 C {devices/lab_pin.sym} 1480 -900 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1520 -870 0 0 {name=l23 lab=s1b}
 C {devices/lab_pin.sym} 1520 -900 0 0 {name=l24 lab=s1b}
-T {keeps the low tail saturated at 1.71 v} 1540 -860 0 0 0.2 0.2 {}
+T {180 um: low vgs keeps the low tail saturated at the 1.07 v drive} 1540 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 -900 0 0 {name=RS1 W=1.41 L=19.73 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 -930 0 0 {name=l25 lab=s1a}
 C {devices/lab_pin.sym} 1760 -870 0 0 {name=l26 lab=s1b}

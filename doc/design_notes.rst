@@ -352,6 +352,85 @@ Noise breakdown of the split-tail circuit
    0.162 pA/rtHz at tt, slow and fast. With the fast residual of 2.59 pA/rtHz the post amplifier may add at
    most 9.2 nV/rtHz there.
 
+Linearity at the preamplifier's own common mode
+   ``postamp_dc`` drove the post amplifier from an ideal 1.1 V common mode behind 300 ohm, while the
+   preamplifier gives 1.062, 1.072 and 1.051 V at 1.71 V and -40 C at tt, slow and fast. Driven by the
+   extracted preamplifier, the first pair's low-side tail neared triode at the negative swing end, its
+   expansion was no longer balanced by the second stage's compression, and the linearity error read
+   2.37, 3.96 and 1.26 % with 19.2, 15.0 and 20.6 mV of headroom. The bench now contains the extracted
+   preamplifier with its photodiode and pads. Because a DC sweep of the photodiode current needs gmin
+   stepping at every point, a slow triangle of current (2 us a ramp, to 80 uA of either sign) is run
+   instead, and ``ariel.linearity`` compares the two differential outputs on its falling ramp, each about
+   its level at rest, with the input delayed by the time between their zero crossings. The first pair
+   is 180 um wide instead of 80 um, so its lower Vgs lifts the sources and gives the low tail room at
+   the real drive. Its wider first pair at 60 uA barely loads the preamplifier (bandwidth 15.8, 12.4 and
+   20.8 MHz, phase margins unchanged within 0.5 deg).
+
+   ============  ==================  ===================  ===============
+   corner        linearity at 1.71   headroom at the      gain at 5 MHz
+                 V, -40 C (%)        corner (mV)
+   ============  ==================  ===================  ===============
+   tt            0.57                82.7                 1.207
+   slow          1.00                41.0                 1.266
+   fast          1.30                65.6                 1.170
+   ============  ==================  ===================  ===============
+
+   Figures from ``signoff sim signoff/ariel.toml postamp_dc --corner tt,fast`` and ``--corner slow`` on
+   the schematic with the extracted preamplifier. Pair widths of 120, 140, 160 and 200 um gave a worst
+   error of 2.21, 1.45, 1.31 and 1.49 %, and 7 um tail fingers with 160 um gave 1.56 %: the slow corner
+   limits the narrower pairs and the fast corner's compression the wider ones.
+
+   The post amplifier's large-signal response also set most of the lattice crossing walk at slow. The
+   whole channel now gives walk 60.9, 102.3 and 78.2 ps at tt, slow and fast (178.2 ps at slow
+   before), and the lattice crossing walk 24.6, 48.6 and 27.0 ps (10.0, 128.8 and 22.7 ps before), from
+   ``signoff sim signoff/ariel.toml channel`` at each corner.
+
+   At the crossed corners, driven the same way (``signoff sim corners/crossed.toml postamp_dc``), the
+   linearity error at each corner's own supply and temperature is 0.71 % (ss_hot), 2.77 % (ff_cold),
+   1.85 % (ff_hot_low), 3.93 % (sf), 0.39 % (fs), 5.43 % (ss_rc_low) and 5.00 % (ff_rc_high), and the
+   headroom 21.6, 151.1, 22.9, 88.2, 46.0, 9.4 and 60.6 mV. Five corners miss 2 % and three miss 25 mV,
+   and they stay listed in ``signoff/pending``. The balance of the first stage's expansion against the
+   second stage's compression does not hold where the transistors and the resistors move apart.
+
+Centre-tapped degeneration (out of reach at 1.71 V)
+   One tail at the centre of each pair's degeneration makes the tail's noise common mode, but the
+   degeneration then carries I R / 2 of DC. A pair whose output swings dV per side at a swing fraction
+   x needs about V_tail + I R (1 + x) / 2 + V_ds,min + dV (1 + 1 / x) of supply, with I R / 2 about
+   v_in / (2 x). For the second stage (0.4 V per side) this is more than 1.71 V for any x below about
+   0.8, and at x = 0.87 the kit's second pair compresses 9 to 11 % at 0.8 V out. Three plans were
+   reviewed from the specification and the plan alone, and one was simulated (Design review, Review of
+   the centre-tapped post amplifier plans):
+
+   =====================================================  ==========================================
+   attempt                                                outcome
+   =====================================================  ==========================================
+   DC-coupled, lvt pairs, lvt followers between stages,   no room for the first tail: kit lvt Vgs is
+   diode-connected expansion pair                         0.64 V at 0.45 mA (ss, -40 C), so the
+                                                          centre node sits at 0.03 V under 1.07 V;
+                                                          the expansion pair saturates within 0.2 V
+   AC-coupled input and interstage (20 pF, 2 MOhm         simulated on transistors (scratch netlist,
+   res_high_po to replica references, equalize gates),    extracted preamplifier): noise 2.99, 2.42
+   lvt pairs, 0.9 and 0.8 mA tails                        and 3.58 pA/rtHz at tt, slow and fast;
+                                                          linearity error 22.7 and 14.9 % at tt and
+                                                          slow at 1.71 V, -40 C, and 0.8 V not reached
+                                                          at fast; a pseudo-resistor in place of the
+                                                          2 MOhm left the coupled nodes at gmin's level
+   DC-coupled, native nfet_03v3_nvt first pair, nfet_01v8 no level between the stages keeps both pairs
+   second pair, degenerated expansion pair                saturated at 4 of 5 corners; the second
+                                                          pair's 9 to 11 % compression is beyond what
+                                                          the expansion pair can take back without
+                                                          cutting the output swing
+   =====================================================  ==========================================
+
+   The simulated attempt shows where the noise goes once the tails are common mode: at fast the second
+   pair (0.91 pA/rtHz each), its loads (0.78), the first loads (0.71), R2 (0.70 body, 0.69 head) and the
+   interstage coupling resistors (0.67) all reach the input through a first-stage gain of 0.55. With
+   split tails the noise is about 2 v_p / x sqrt(8 kT gamma / (I V_ov)) per tail, so at the headroom
+   that 1.71 V leaves it falls only as the square root of the tail current: bringing the post
+   amplifier's 8.8 pA/rtHz to the 1.9 pA/rtHz that the row leaves beside the preamplifier at fast takes
+   about 20 times the 2.9 mW. The input noise row therefore stays pending as out of reach with the
+   specified post amplifier on 1.71 V within 11 mW, with its best figure 8.99, 8.55 and 9.55 pA/rtHz.
+
 Timing comparator and arming comparator
 ---------------------------------------
 

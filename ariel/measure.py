@@ -11,6 +11,11 @@ import numpy as np
 RECORD_TAIL = 250e-9
 WAKE_TOLERANCE = 100e-12
 
+# the tail_arm record runs with a 1 ns step limit and its 60 uA pulse comes 80 ns later after clear than the
+# reference shot's, which moves the edge by well under 1 ns; an edge on the wrong lobe or on the tail lies
+# 20 ns or more away, so 2 ns separates the two
+TAIL_TOLERANCE = 2e-9
+
 
 class MeasureError(Exception):
     pass
@@ -220,17 +225,40 @@ def wake(folder, vdd):
     return {"wake_up_us": wake_up(settled, shots) * 1e6}
 
 
+def tail_arm_errors(starts, edges, expected_delay):
+    """Wrong edges of the tail_arm case, whose one edge must come within TAIL_TOLERANCE of the 60 uA
+    pulse's expected delay; an edge after the faint pulse starts is wrong, and a missing edge counts as one."""
+    if len(starts) != 2:
+        raise MeasureError(f"tail_arm: {len(starts)} input pulses, expected two")
+    edges = np.asarray(edges, dtype=float)
+    timed = int(np.count_nonzero(np.abs(edges - (starts[0] + expected_delay)) <= TAIL_TOLERANCE))
+    late = int(np.count_nonzero(edges > starts[1]))
+    after = ", ".join(f"{(edge - starts[0]) * 1e9:.4f}" for edge in edges) or "none"
+    print(f"tail_arm: edges at {after} ns after the 60 uA pulse, {timed} within {TAIL_TOLERANCE * 1e9:g} ns of "
+          f"its delay of {expected_delay * 1e9:.4f} ns, {late} after the faint pulse")
+    return len(edges) - timed + abs(timed - 1)
+
+
 def hazards(folder, vdd):
     """false_edges over the hazard records, overload_edges, overload_shift_ps and memory_shift_ps."""
     folder = Path(folder)
-    expected = {"clear_late": 0, "early_pulse": 0, "tail_arm": 1, "en_fall": 0}
+    strong_start, _, strong, _ = shot(folder / "strong.txt", vdd)
+
+    expected = {"clear_late": 0, "early_pulse": 0, "en_fall": 0}
     false_edges = 0
     for name, count in expected.items():
         _, edges = pulses(folder / f"{name}.txt", vdd)
         false_edges += abs(len(edges) - count)
         print(f"{name}: {len(edges)} edge(s), expected {count}")
 
-    strong_start, _, strong, _ = shot(folder / "strong.txt", vdd)
+    starts, edges = pulses(folder / "tail_arm.txt", vdd)
+    if len(strong) == 1:
+        false_edges += tail_arm_errors(starts, edges, strong[0] - strong_start)
+    else:
+        # without the reference delay the case cannot be judged, so it counts as wrong
+        false_edges += max(len(edges), 1)
+        print(f"tail_arm: not judged, {len(strong)} edge(s) in the 60 uA reference shot")
+
     overload_start, _, overload, _ = shot(folder / "overload.txt", vdd)
     figures = {"false_edges": false_edges, "overload_edges": len(overload)}
     if len(strong) == 1 and len(overload) == 1:

@@ -99,14 +99,30 @@ def ambient_set(folder, delays, settled, awake):
           end=start + 300e-9)
 
 
+def held(rises, fall_after=250e-9):
+    """A logic output rising at each time in rises and cleared fall_after the first pulse, before the second."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        if points[-1][1] > 0:
+            points += [(PULSE_START + fall_after - 0.1e-9, VDD), (PULSE_START + fall_after + 0.1e-9, 0.0)]
+        points += [(rise - 0.1e-9, 0.0), (rise + 0.1e-9, VDD)]
+    return points
+
+
+def tail_arm(path, tail, end=600e-9):
+    """A 60 uA pulse with the output's edges at tail, in ns after it, and 1.5 uA 300 ns later."""
+    current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 1.5e-6)[1:]
+    write(path, ["i(vsense)", "v(out)"], [current, held([PULSE_START + delay * 1e-9 for delay in tail])],
+          end=PULSE_START + end)
+
+
 def hazard_set(folder, en_fall_edge, strong, overload):
     """The hazard records with one false edge or none where en falls, and the 60 and 75 uA delays in ns."""
     names = ["i(vsense)", "v(out)"]
     quiet = step(590e-9, high=0.0)
     write(folder / "clear_late.txt", names, [pulse(PULSE_START, 60e-6), quiet])
     write(folder / "early_pulse.txt", names, [pulse(PULSE_START, 60e-6), quiet])
-    current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 1.5e-6)[1:]
-    write(folder / "tail_arm.txt", names, [current, step(PULSE_START + 55e-9)], end=PULSE_START + 600e-9)
+    tail_arm(folder / "tail_arm.txt", [55.0])
     write(folder / "en_fall.txt", names,
           [pulse(PULSE_START, 60e-6), step(PULSE_START + 23e-9) if en_fall_edge else quiet])
     write(folder / "strong.txt", names, [pulse(PULSE_START, 60e-6), step(PULSE_START + strong * 1e-9)])
@@ -114,6 +130,12 @@ def hazard_set(folder, en_fall_edge, strong, overload):
     write(folder / "fresh.txt", names, [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.2e-9)])
     current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 6e-6)[1:]
     write(folder / "after_clear.txt", names, [current, step(PULSE_START + 355.25e-9)], end=PULSE_START + 600e-9)
+
+
+def garble(path, line):
+    lines = path.read_text().splitlines(keepends=True)
+    lines[line] = lines[line].replace("e-", "x-", 1)
+    path.write_text("".join(lines))
 
 
 # simulator outputs for test_model.py in the form that ngspice writes them, most of them broken on purpose
@@ -264,6 +286,15 @@ def main():
 
     hazard_set(CASES / "hazards_clean", en_fall_edge=False, strong=55.00, overload=55.12)
     hazard_set(CASES / "hazards_en_fall", en_fall_edge=True, strong=55.12, overload=55.00)
+
+    # tail_arm records to replace the clean one: the 60 uA edge missed and the faint pulse armed, an edge
+    # 20 ns off the 60 uA delay, both edges, a record cut before the faint pulse's tail, and a garbled line
+    tail_arm(CASES / "tail_arm" / "swapped.txt", [355.0])
+    tail_arm(CASES / "tail_arm" / "far.txt", [75.0])
+    tail_arm(CASES / "tail_arm" / "twice.txt", [55.0, 355.0])
+    tail_arm(CASES / "tail_arm" / "truncated.txt", [55.0], end=400e-9)
+    tail_arm(CASES / "tail_arm" / "garbled.txt", [55.0])
+    garble(CASES / "tail_arm" / "garbled.txt", 60)
 
     good = (CASES / "channel_faint_slow" / "timed_6u.txt").read_text().splitlines(keepends=True)
     garbled = good[:40] + [good[40].replace("e-", "x-", 1)] + good[41:]

@@ -196,3 +196,41 @@ def test_hazards_edge_after_en_falls_is_false():
     assert figures["false_edges"] == 1
     # overload earlier than the 60 uA shot this time
     assert figures["overload_shift_ps"] == pytest.approx(120.0, abs=0.5)
+
+
+def hazards_with_tail(tmp_path, name):
+    folder = tmp_path / "hazards"
+    shutil.copytree(CASES / "hazards_clean", folder)
+    shutil.copy(CASES / "tail_arm" / f"{name}.txt", folder / "tail_arm.txt")
+    return folder
+
+
+@pytest.mark.parametrize("name, errors", [("swapped", 2), ("far", 2), ("twice", 1)])
+def test_tail_arm_edge_must_be_the_strong_shots(tmp_path, name, errors):
+    # each of these gives one edge or more after the 60 uA pulse, which counting alone let through
+    assert measure.hazards(hazards_with_tail(tmp_path, name), VDD)["false_edges"] == errors
+
+
+@pytest.mark.parametrize("name, message", [("truncated", "truncated"), ("garbled", ":61: not a number")])
+def test_broken_tail_arm_record_fails(tmp_path, name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.hazards(hazards_with_tail(tmp_path, name), VDD)
+
+
+def test_tail_arm_tolerance_about_the_expected_delay():
+    starts = [100e-9, 400e-9]
+    for offset, errors in [(1.5e-9, 0), (-1.5e-9, 0), (2.5e-9, 2), (-2.5e-9, 2)]:
+        assert measure.tail_arm_errors(starts, [155e-9 + offset], 55e-9) == errors
+    assert measure.tail_arm_errors(starts, [], 55e-9) == 1
+    # the expected delay is taken from the 60 uA pulse's start, not the faint one's
+    assert measure.tail_arm_errors(starts, [455e-9], 55e-9) == 2
+    with pytest.raises(measure.MeasureError, match="expected two"):
+        measure.tail_arm_errors(starts[:1], [155e-9], 55e-9)
+
+
+def test_tail_arm_without_a_reference_is_wrong(tmp_path):
+    folder = hazards_with_tail(tmp_path, "swapped")
+    shutil.copy(CASES / "hazards_clean" / "clear_late.txt", folder / "strong.txt")
+    shutil.copy(CASES / "hazards_clean" / "tail_arm.txt", folder / "tail_arm.txt")
+    assert measure.hazards(folder, VDD)["false_edges"] == 1
+

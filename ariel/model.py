@@ -36,6 +36,9 @@ RAMP_RATES = [3, 4, 5, 7, 10, 14, 20, 28, 40]
 SWEEP_STEP = 10e-6
 SWEEP_STOP = 80e-6
 SNR_FIGURE = 20
+COMPARATOR = "xtcomp"
+# below this gain at its second stage the timing comparator is not at its linear switching point
+COMPARATOR_GAIN_MIN = 10
 FIT_SOURCES = ["cells", "spice", "layout", "benches", "ariel", "signoff", "corners", "Makefile", "requirements.txt"]
 
 # the window holds the coupling's 0.5 us tail, so the circular convolution does not wrap onto the pulse
@@ -285,7 +288,13 @@ def model_delays(path, comparator, amplitudes):
 
 # jitter
 
-def jitter_curve(path, sigma_v, snrs):
+def timing_jitter(sigma_v, comparator_noise, slope):
+    """Jitter sigma (s) of a crossing at slope (V/s): the noise at the comparator inputs and the comparator's
+    own input-referred noise, added in quadrature, over the slope."""
+    return math.hypot(sigma_v, comparator_noise) / np.asarray(slope, dtype=float)
+
+
+def jitter_curve(path, sigma_v, comparator_noise, snrs):
     """Jitter sigma (s) against SNR, the first lobe's peak at the comparator inputs over sigma_v, each
     at the amplitude whose peak is snr * sigma_v."""
     amplitudes = np.geomspace(0.05e-6, 60e-6, 25)
@@ -299,7 +308,28 @@ def jitter_curve(path, sigma_v, snrs):
         raise ModelError("an SNR lies outside the amplitudes that the model covers")
     amplitude = np.exp(np.interp(np.log(wanted), np.log(peaks), np.log(amplitudes)))
     slope = np.exp(np.interp(np.log(wanted), np.log(peaks), np.log(slopes)))
-    return amplitude, sigma_v / slope
+    return amplitude, timing_jitter(sigma_v, comparator_noise, slope)
+
+
+def comparator_noise(totals, spectra):
+    """Rms noise (V) of the timing comparator's own devices at the output of a .noise run, from its
+    integrated totals, referred to the inputs by the midband gain of the run's spectra."""
+    devices = noise_split.device_totals(totals, (f"onoise_total.m.{COMPARATOR}.", f"onoise_total_r.{COMPARATOR}."))
+    transistors = [value for name, value in devices.items() if name.startswith("onoise_total.m.")]
+    resistors = [value for name, value in devices.items() if name.startswith("onoise_total_r.")]
+    if not transistors:
+        raise ModelError("the comparator noise table holds no device of the timing comparator")
+    if not all(math.isfinite(value) and value >= 0 for value in devices.values()):
+        raise ModelError("the comparator noise table holds a negative or non-finite device total")
+    if not resistors or max(resistors) <= 0:
+        raise ModelError("the timing comparator's resistors show no thermal noise in .noise")
+    if np.any(spectra["inoise_spectrum"] <= 0):
+        raise ModelError("the comparator noise spectra hold a zero input-referred density")
+    gain = midband_value(spectra["scale"], spectra["onoise_spectrum"] / spectra["inoise_spectrum"])
+    if gain < COMPARATOR_GAIN_MIN:
+        raise ModelError(f"the timing comparator's gain is {gain:.3g} in its noise run, so it is not at its "
+                         f"switching point")
+    return math.sqrt(sum(value ** 2 for value in devices.values())) / gain
 
 
 # simulator output
@@ -598,7 +628,9 @@ def simulate(folder, header, netlist_path, shots):
 
     pool = ThreadPoolExecutor(JOBS)
     try:
-        runs = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        # the ramp deck goes second, because the comparator deck waits for its offset
+        order = ["noise", "ramp"] + [name for name in decks if name not in ("noise", "ramp")]
+        runs = {name: pool.submit(run_deck, folder, name, decks[name]) for name in order}
         logs = {"noise": runs["noise"].result()}
 
         operating_point = read_assignments(folder / "operating_point")
@@ -610,6 +642,10 @@ def simulate(folder, header, netlist_path, shots):
                                       template("devices", header=header, netlist=netlist_path,
                                                common_mode=f"{common_mode:.6f}", devices=circuit,
                                                device_noise=control))
+        u_off = ramp_values(runs["ramp"].result(), folder / "ramp.log")["u_off_mv"]
+        runs["comparator"] = pool.submit(run_deck, folder, "comparator",
+                                         template("comparator", header=header, netlist=netlist_path,
+                                                  u_off=f"{u_off:.6f}"))
         for name, run in runs.items():
             logs[name] = run.result()
     except BaseException:
@@ -679,14 +715,26 @@ def path_parameters(folder, log):
 
 
 def comparator_parameters(folder, log):
-    names = ["start_ok", "end_ok", "u_off_mv"] + [f"delay_ns {rate}" for rate in RAMP_RATES]
-    ramp = read_values(log, names, folder / "ramp.log")
-    if ramp["start_ok"] != 1 or ramp["end_ok"] != 1:
-        raise ModelError("the timing comparator does not switch within +-20 mV")
+    """Delay constants and offset from the ramp deck, and the input-referred noise at the switching point
+    from the comparator deck."""
+    ramp = ramp_values(log, folder / "ramp.log")
     delays = [ramp[f"delay_ns {rate}"] for rate in RAMP_RATES]
     b, t_dmin = fit_comparator(RAMP_RATES, delays, ramp["u_off_mv"])
+    try:
+        totals = noise_split.read_totals(folder / "comparator_noise_totals", required=("onoise_total",))
+    except noise_split.NoiseError as error:
+        raise ModelError(str(error)) from None
+    spectra = read_table(folder / "comparator_noise", ["inoise_spectrum", "onoise_spectrum"])
     return {"b_ns": b, "tdmin_ns": t_dmin, "u_off_mv": ramp["u_off_mv"], "rates": RAMP_RATES,
-            "delays_ns": delays}
+            "delays_ns": delays, "noise_v": comparator_noise(totals, spectra)}
+
+
+def ramp_values(log, source):
+    names = ["start_ok", "end_ok", "u_off_mv"] + [f"delay_ns {rate}" for rate in RAMP_RATES]
+    ramp = read_values(log, names, source)
+    if ramp["start_ok"] != 1 or ramp["end_ok"] != 1:
+        raise ModelError("the timing comparator does not switch within +-20 mV")
+    return ramp
 
 
 def transistor_shots(folder, vdd):
@@ -754,7 +802,9 @@ def bench(shots):
     comparator = parameters["comparator"]
     path = SignalPath(parameters)
     rows = model_delays(path, comparator, AMPLITUDES)
-    _, jitter = jitter_curve(path, parameters["sigma_v"], [SNR_FIGURE])
+    _, jitter = jitter_curve(path, parameters["sigma_v"], comparator["noise_v"], [SNR_FIGURE])
+    faintest = rows[AMPLITUDES.index(6e-6)]
+    faint_jitter = timing_jitter(parameters["sigma_v"], comparator["noise_v"], faintest["slope"] * 1e6)
 
     print(f"feedback resistance {parameters['noise']['feedback_resistance'] / 1e3:.4g} kOhm each, "
           f"input capacitance {parameters['noise']['capacitance'] * 1e12:.4g} pF a side")
@@ -768,7 +818,10 @@ def bench(shots):
     print(f"tdmin_ns = {comparator['tdmin_ns']:.6g}")
     print(f"u_off_mv = {comparator['u_off_mv']:.6g}")
     print(f"sigma_v_mv = {parameters['sigma_v'] * 1e3:.6g}")
+    print(f"comparator_noise_mv = {comparator['noise_v'] * 1e3:.6g}")
     print(f"jitter_ns = {jitter[0] * 1e9:.6g}")
+    print(f"the {faintest['amplitude'] * 1e6:g} uA shot crosses at {faintest['slope']:.3f} mV/ns")
+    print(f"jitter_6ua_ns = {faint_jitter * 1e9:.6g}")
 
     model = [row["delay"] for row in rows]
     print(f"model_walk_ps = {measure.walk(model) * 1e12:.6g}")
@@ -823,6 +876,8 @@ def read_parameters(path):
                 "sigma_v", "corner"):
         if key not in parameters:
             raise ModelError(f"{path}: no {key}")
+    if "noise_v" not in parameters["comparator"]:
+        raise ModelError(f"{path}: no comparator noise; fit the model again")
     return parameters
 
 
@@ -833,7 +888,8 @@ def header_lines(title, command, parameters):
             f"# commit: {commit()}",
             f"# model fitted to block simulations at {parameters['corner']}: B = {comparator['b_ns']:.4f} "
             f"ns*sqrt(mV/ns), t_dmin = {comparator['tdmin_ns']:.4f} ns, U_off = {comparator['u_off_mv']:.4f} mV, "
-            f"sigma_v = {parameters['sigma_v'] * 1e3:.4f} mV at the comparator inputs"]
+            f"sigma_v = {parameters['sigma_v'] * 1e3:.4f} mV at the comparator inputs, "
+            f"comparator noise {comparator['noise_v'] * 1e3:.4f} mV"]
 
 
 def write_csv(path, header, columns, rows):
@@ -877,10 +933,12 @@ def walk_sweep(parameters, csv, png, command, steps=55):
 
 def jitter_sweep(parameters, csv, png, command, steps=39):
     snrs = np.geomspace(5, 100, steps)
-    amplitudes, jitter = jitter_curve(SignalPath(parameters), parameters["sigma_v"], snrs)
+    amplitudes, jitter = jitter_curve(SignalPath(parameters), parameters["sigma_v"],
+                                      parameters["comparator"]["noise_v"], snrs)
     header = header_lines("model jitter sigma against SNR, the first lobe's peak at the comparator inputs "
                           "over their rms noise sigma_v (from .noise to 1 GHz, eq released); "
-                          "sigma_t = sigma_v / slope at the crossing", command, parameters)
+                          "sigma_t = sqrt(sigma_v^2 + comparator noise^2) / slope at the crossing", command,
+                          parameters)
     write_csv(csv, header, ["snr", "amplitude_ua", "jitter_ns"],
               [(snr, amplitude * 1e6, sigma * 1e9) for snr, amplitude, sigma in zip(snrs, amplitudes, jitter)])
     plot(png, snrs, jitter * 1e9, "SNR (first-lobe peak over rms noise)", "jitter sigma (ns)",

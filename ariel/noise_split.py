@@ -25,7 +25,7 @@ class NoiseError(Exception):
     pass
 
 
-def read_totals(path):
+def read_totals(path, required=("onoise_total", "noise_scale")):
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no such noise table")
@@ -38,7 +38,7 @@ def read_totals(path):
             totals[match[1]] = float(match[2])
         except ValueError:
             raise NoiseError(f"{path}:{number}: not a number in {line.strip()!r}")
-    for name in ("onoise_total", "noise_scale"):
+    for name in required:
         if name not in totals:
             raise NoiseError(f"{path}: no {name}")
     return totals
@@ -50,7 +50,7 @@ def device_totals(totals, prefixes):
     for name, value in totals.items():
         if not name.startswith(prefixes):
             continue
-        if name.startswith("onoise_total_r."):
+        if name.split(".", 1)[0].endswith("_r"):
             if name.endswith((".rbody", ".rhead")):
                 found[name] = value
         elif name.count(".") == 4:

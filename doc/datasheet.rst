@@ -308,10 +308,14 @@ where t_cross and SR are the crossing time and slope at the comparator inputs fo
 from the model's signal path: the photodiode pulse through the preamplifier's DC transfer and its
 normalized transimpedance response, the post amplifier's DC transfer and its normalized response, and the
 lattice and coupling response with the comparators attached. B and t_dmin are fitted to the timing
-comparator's own ramps of 3 to 40 mV/ns, and U_off is found by bisection. Jitter is sigma_v / SR at the
-crossing, where sigma_v is the rms noise at the comparator inputs from a ``.noise`` of the whole channel
-with ``eq`` released, integrated to 1 GHz. The SNR is the first lobe's peak at the comparator inputs over
-sigma_v. ngspice's devices are silent in transient, so jitter is known from the model only.
+comparator's own ramps of 3 to 40 mV/ns, and U_off is found by bisection. Jitter is the rms noise at the
+decision over SR at the crossing. That noise is sigma_v, the rms noise at the comparator inputs from a
+``.noise`` of the whole channel with ``eq`` released, integrated to 1 GHz, and the timing comparator's own
+input-referred noise, added as powers. The comparator's noise comes from a ``.noise`` of ``tcomp`` held at
+U_off on the channel's lattice and coupling: its devices' noise at the second stage's output, integrated
+over the same band, over the midband gain to that node. The SNR is the first lobe's peak at the comparator
+inputs over sigma_v alone. ngspice's devices are silent in transient, so jitter is known from the model
+only.
 
 Figures of the ``model`` bench in the CI run of commit 2c9ecf9, each fitted to block simulations at its
 own corner, with the preamplifier core extracted:
@@ -363,6 +367,12 @@ own corner, with the preamplifier core extracted:
 The three noise terms add as powers. The post amplifier's term is most of the total, which is why the noise
 row is not met.
 
+The table's jitter predates the comparator's noise term. Run alone at tt after it was added, the ``model``
+bench gave a comparator noise of 0.133 mV against sigma_v of 0.344 mV, a jitter of 0.594 ns at an SNR of 20
+(0.554 ns without the comparator) and 0.136 ns for the 6 uA shot, which crosses at 2.71 mV/ns. An SNR of 20
+belongs to a pulse of about 1.4 uA, below the arming threshold, so the 6 uA figure is the faintest armed
+shot's.
+
 ``make walk-sweep`` and ``make jitter`` fit the model afresh at tt and write the walk over 55 amplitudes
 (``doc/walk_sweep.csv``) and the jitter against SNR from 5 to 100 (``doc/jitter.csv``), each with the
 command and commit in its header. At commit 38f7247 the walk over the 55 amplitudes was 41.4 ps, against
@@ -398,7 +408,8 @@ the table writer, the plot script and the way the records name their commit, not
 
 .. figure:: jitter.png
 
-   Model jitter sigma against SNR, tt (``make jitter``).
+   Model jitter sigma against SNR, tt (``make jitter``), written before the comparator's noise term was
+   added; it reads about 7 % low.
 
 .. figure:: preamp_layout.png
 

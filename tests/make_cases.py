@@ -232,6 +232,49 @@ Cw7 fp vss 3f
       model xpre.x38:nlowvt_mode
         cgg           7.5e-15
 """,
+    "comparator_totals": """\
+inoise_total = 4.0000000000e-04
+inoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = 7.0000000000e-04
+onoise_total = 1.0000000000e+00
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = 9.0000000000e-03
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8.id = 8.0000000000e-03
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8.1overf = 4.1231056256e-03
+onoise_total.m.xtcomp.xm12.msky130_fd_pr__nfet_01v8 = 1.2000000000e-02
+onoise_total_r.xtcomp.xr2.rbody = 3.0000000000e-03
+onoise_total_r.xtcomp.xr2.rbody_thermal = 3.0000000000e-03
+onoise_total_r.xtcomp.xr2.rhead = 4.0000000000e-03
+onoise_total.m.xacomp.xm7.msky130_fd_pr__nfet_01v8 = 5.0000000000e-02
+onoise_total_r.xcouple.xr1.rbody = 3.0000000000e-02
+""",
+    "comparator_silent": """\
+onoise_total = 1.0000000000e+00
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = 9.0000000000e-03
+onoise_total_r.xtcomp.xr2.rbody = 0.0000000000e+00
+onoise_total_r.xtcomp.xr2.rhead = 0.0000000000e+00
+""",
+    "comparator_nan": """\
+onoise_total = 1.0000000000e+00
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = nan
+onoise_total_r.xtcomp.xr2.rbody = 3.0000000000e-03
+""",
+    "comparator_other": """\
+onoise_total = 1.0000000000e+00
+onoise_total.m.xacomp.xm7.msky130_fd_pr__nfet_01v8 = 5.0000000000e-02
+onoise_total_r.xcouple.xr1.rbody = 3.0000000000e-02
+""",
+    "comparator_spectra": """\
+ frequency         inoise_spectrum   onoise_spectrum  
+ 1.0000000000e+03  2.0000000000e-07  2.0000000000e-05 
+ 1.0000000000e+05  1.0000000000e-08  5.0000000000e-07 
+ 1.0000000000e+07  1.0000000000e-08  4.0000000000e-07 
+ 1.0000000000e+09  1.0000000000e-08  1.0000000000e-08 
+""",
+    "comparator_saturated": """\
+ frequency         inoise_spectrum   onoise_spectrum  
+ 1.0000000000e+03  2.0000000000e-07  1.0000000000e-06 
+ 1.0000000000e+05  1.0000000000e-07  5.0000000000e-07 
+ 1.0000000000e+09  1.0000000000e-07  1.0000000000e-08 
+""",
     "show_garbled": """\
  BSIM4v5: Berkeley Short Channel IGFET Model-4
      device m.xpre.x2.msky130_fd_ m.xpre.x17.msky130_fd

@@ -1,4 +1,6 @@
+import json
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ariel import measure, model
+from ariel import measure, model, noise_split
 from ariel.model import ModelError
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -209,12 +211,77 @@ class LinearPath:
 
 
 def test_jitter_is_noise_over_slope_at_the_snr():
-    # 6 uA gives a 30 mV lobe and 2.7 mV/ns: sigma_t = 30 mV / (2.7 mV/ns * SNR)
+    # 6 uA gives a 30 mV lobe and 2.7 mV/ns: sigma_t = 30 mV / (2.7 mV/ns * SNR) without comparator noise
     path = LinearPath(2.7e6 / 6e-6, 0.030 / 6e-6)
-    amplitudes, jitter = model.jitter_curve(path, 0.34e-3, [20, 5])
+    amplitudes, jitter = model.jitter_curve(path, 0.34e-3, 0.0, [20, 5])
     assert jitter[0] == pytest.approx(0.030 / (2.7e6 * 20), rel=1e-3, abs=0)
     assert jitter[1] == pytest.approx(4 * jitter[0], rel=1e-3, abs=0)
     assert amplitudes[0] == pytest.approx(20 * 0.34e-3 / (0.030 / 6e-6), rel=1e-3)
+
+
+def test_comparator_noise_adds_in_quadrature_at_the_same_snr():
+    # 0.3 and 0.4 mV make 0.5 mV; the SNR, and so the amplitude, still counts sigma_v alone
+    path = LinearPath(2.7e6 / 6e-6, 0.030 / 6e-6)
+    amplitudes, jitter = model.jitter_curve(path, 0.3e-3, 0.4e-3, [20])
+    assert amplitudes[0] == pytest.approx(20 * 0.3e-3 / (0.030 / 6e-6), rel=1e-3)
+    slope = 2.7e6 * amplitudes[0] / 6e-6
+    assert jitter[0] == pytest.approx(0.5e-3 / slope, rel=1e-3, abs=0)
+    assert model.timing_jitter(0.4e-3, 0.3e-3, 2.7e6) == pytest.approx(0.5e-3 / 2.7e6, rel=1e-12, abs=0)
+    assert model.timing_jitter(0.3e-3, 0.4e-3, 2.7e6) == model.timing_jitter(0.4e-3, 0.3e-3, 2.7e6)
+
+
+def comparator_tables(totals="comparator_totals", spectra="comparator_spectra"):
+    return (noise_split.read_totals(CASES / totals, required=("onoise_total",)),
+            model.read_table(CASES / spectra, ["inoise_spectrum", "onoise_spectrum"]))
+
+
+def test_comparator_noise_takes_whole_devices_over_the_midband_gain():
+    # 9, 12, 3 and 4 mV at the output over a gain of 50 at 100 kHz: not the parts of xm11, the other
+    # blocks, the input-referred totals, or the gain at 1 kHz or 1 GHz
+    assert model.comparator_noise(*comparator_tables()) == pytest.approx(math.sqrt(2.5) * 1e-2 / 50, rel=1e-9,
+                                                                         abs=0)
+
+
+@pytest.mark.parametrize("totals, spectra, message", [
+    ("comparator_silent", "comparator_spectra", "no thermal noise"),
+    ("comparator_nan", "comparator_spectra", "non-finite"),
+    ("comparator_other", "comparator_spectra", "no device of the timing comparator"),
+    ("comparator_totals", "comparator_saturated", "gain is 5 ")])
+def test_bad_comparator_noise_tables(totals, spectra, message):
+    with pytest.raises(ModelError, match=message):
+        model.comparator_noise(*comparator_tables(totals, spectra))
+
+
+RAMP_LOG = "start_ok = 1\nend_ok = 1\nu_off_mv = 2.0044\n" + "".join(
+    f"delay_ns {rate} = {2.01 + 1.63 / math.sqrt(rate) - 2.0044 / rate:.6f}\n" for rate in model.RAMP_RATES)
+
+
+def comparator_folder(tmp_path, totals="comparator_totals", spectra="comparator_spectra"):
+    if totals:
+        shutil.copy(CASES / totals, tmp_path / "comparator_noise_totals")
+    if spectra:
+        shutil.copy(CASES / spectra, tmp_path / "comparator_noise")
+    return tmp_path
+
+
+def test_comparator_parameters_with_noise(tmp_path):
+    found = model.comparator_parameters(comparator_folder(tmp_path), RAMP_LOG)
+    assert found["noise_v"] == pytest.approx(math.sqrt(2.5) * 1e-2 / 50, rel=1e-9, abs=0)
+    assert found["b_ns"] == pytest.approx(1.63, rel=1e-4)
+    assert found["u_off_mv"] == pytest.approx(2.0044)
+
+
+@pytest.mark.parametrize("totals, spectra, message", [(None, "comparator_spectra", "no such noise table"),
+                                                      ("comparator_totals", None, "no such simulator output"),
+                                                      ("comparator_totals", "ac_garbled", "lacks inoise_spectrum")])
+def test_comparator_deck_without_its_outputs_fails(tmp_path, totals, spectra, message):
+    with pytest.raises(ModelError, match=message):
+        model.comparator_parameters(comparator_folder(tmp_path, totals, spectra), RAMP_LOG)
+
+
+def test_comparator_parameters_need_a_switching_ramp_deck(tmp_path):
+    with pytest.raises(ModelError, match="does not switch"):
+        model.comparator_parameters(comparator_folder(tmp_path), RAMP_LOG.replace("end_ok = 1", "end_ok = 0"))
 
 
 def test_model_delay_adds_comparator_terms():
@@ -325,6 +392,15 @@ def test_missing_parameters(tmp_path):
         model.read_parameters(tmp_path / "model.json")
     (tmp_path / "model.json").write_text('{"frequency": [1, 2')
     with pytest.raises(ModelError, match="garbled"):
+        model.read_parameters(tmp_path / "model.json")
+
+
+def test_parameters_without_comparator_noise(tmp_path):
+    keys = ["frequency", "pre_response", "post_response", "cmp_response", "dc_transfer", "sigma_v", "corner"]
+    parameters = {key: 0 for key in keys}
+    parameters["comparator"] = {"b_ns": 1.63, "tdmin_ns": 2.01, "u_off_mv": 2.0}
+    (tmp_path / "model.json").write_text(json.dumps(parameters))
+    with pytest.raises(ModelError, match="no comparator noise"):
         model.read_parameters(tmp_path / "model.json")
 
 

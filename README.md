@@ -122,9 +122,19 @@ the lattice and coupling with the comparators attached. The responses come from 
 channel with `eq` released, and the DC transfers from a sweep of the photodiode current, so the post
 amplifier's compression moves the crossing. Each shot's delay is t_cross + t_dmin + B / sqrt(SR) - U_off / SR,
 with B and t_dmin fitted to the timing comparator's ramps of 3 to 40 mV/ns and U_off found by bisection, as
-in `tcomp_ramp`. Jitter is sigma_v / SR at the crossing, where sigma_v is the rms noise at the comparator
-inputs from a `.noise` of the whole channel to 1 GHz, and the SNR is the first lobe's peak at the comparator
-inputs over sigma_v.
+in `tcomp_ramp`. Jitter is the rms noise at the decision over SR at the crossing. That noise is sigma_v, the
+rms noise at the comparator inputs from a `.noise` of the whole channel to 1 GHz, and the timing
+comparator's own input-referred noise, added as powers. The SNR is the first lobe's peak at the comparator
+inputs over sigma_v alone.
+
+The comparator's own noise comes from a `.noise` of `tcomp` held at U_off from the ramp deck, on the
+channel's amplifiers, lattice and coupling with `eq` released and with the acomp and arming logic as load
+(`benches/model/comparator.sp`). The output noise of the comparator's devices at its second stage's
+differential output, integrated from 1 kHz to 1 GHz as sigma_v is, is divided by the gain from the
+comparator inputs to that node at 100 kHz. The gain falls above about 40 MHz, so the input pair's white
+noise counts only within the comparator's own bandwidth. The bench prints the comparator's noise (`comparator_noise_mv`) and, beside the jitter at an SNR of 20 (`jitter_ns`), the jitter of the 6 uA
+shot (`jitter_6ua_ns`). A first lobe of 20 sigma_v belongs to a pulse of about 1.4 uA, which never arms the
+channel.
 
 Figures of the `model` bench in the CI run of commit 2c9ecf9:
 
@@ -136,12 +146,27 @@ Figures of the `model` bench in the CI run of commit 2c9ecf9:
 | input-referred noise, model / `.noise` (pA/rtHz) | | 8.93 / 8.99 | 8.51 / 8.55 | 9.45 / 9.55 |
 | rms noise at the comparator inputs (mV) | | 0.344 | 0.335 | 0.355 |
 
+These figures predate the comparator's noise term. Run alone at tt after it was added
+(`signoff sim signoff/ariel.toml model --corner tt`), the bench gave:
+
+| figure | tt |
+| --- | --- |
+| rms noise at the comparator inputs, sigma_v (mV) | 0.344 |
+| timing comparator's input-referred noise (mV) | 0.133 |
+| jitter sigma at an SNR of 20 (ns) | 0.594 (0.554 without the comparator) |
+| jitter sigma of the 6 uA shot, at 2.71 mV/ns (ns) | 0.136 (0.127 without the comparator) |
+| walk agreement with the transistors (ps) | 22.3 |
+
+In the same run, the comparator's devices referred to its inputs frequency by frequency and integrated to
+1 GHz give 0.46 mV, most of it the input pair's white noise far above the comparator's bandwidth.
+
 On a copy with the post amplifier fault applied by hand, `postamp_dc` gave a gain of 1.99, 2.10 and 1.92
 at tt, slow and fast.
 
 `make walk-sweep` and `make jitter` fit the model afresh at tt and write `doc/walk_sweep.csv` and
 `doc/jitter.csv` with their plots. At commit 38f7247 the model's walk over 55 amplitudes from 6 to 60 uA
-was 41.4 ps, against 41.0 ps over the six shot amplitudes. `make plots` draws the datasheet's plots into
+was 41.4 ps, against 41.0 ps over the six shot amplitudes. The jitter record in `doc/` was written before
+the comparator's noise term and reads about 7 % low. `make plots` draws the datasheet's plots into
 `doc/plots/` from fresh runs at tt.
 
 ## Use

@@ -48,6 +48,7 @@ LABELS = {
     "tcomp_u_off_per_b": "U_off over delay constant B",
     "tcomp_reversals": "comparator output reversals",
     "linear_walk": "lattice crossing walk",
+    "arming_margin": "6 uA first lobe over the arming trip point",
     "false_edges": "false edges in the hazard cases",
     "overload_edges": "edges from a 75 uA overload",
     "overload_shift": "75 uA overload delay against 60 uA",

@@ -143,8 +143,59 @@ def lattice_crossing(waves, start, source):
     return falls[0]
 
 
+def first_lobe(waves, start, source):
+    """Peak of the comparator inputs' first lobe after start, which must be positive and fall through zero."""
+    after = waves["time"] >= start
+    value = waves["cmp"][after]
+    if not np.any(value):
+        raise MeasureError(f"{source}: no signal at the comparator inputs")
+    large = np.nonzero(np.abs(value) > 0.25 * np.abs(value).max())[0][0]
+    if value[large] < 0:
+        raise MeasureError(f"{source}: the comparator inputs' first lobe is negative (inputs swapped)")
+    below = np.nonzero(value[large:] < 0)[0]
+    if below.size == 0:
+        raise MeasureError(f"{source}: the comparator inputs never cross zero after their first lobe")
+    return float(value[:large + below[0]].max())
+
+
+def read_values(path, names):
+    """Values printed by ngspice as 'name = number', each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split("=")
+        if len(fields) != 2 or fields[0].strip() not in names:
+            continue
+        name = fields[0].strip()
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} a second time")
+        try:
+            values[name] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{path}:{number}: {name} is {fields[1].strip()}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def arming_trip(path):
+    """Differential input (mV) at which the arming comparator switches, from the bench's bisection."""
+    values = read_values(path, ["arming_inside", "arming_trip_mv"])
+    if values["arming_inside"] != 1:
+        raise MeasureError(f"{path}: the arming comparator does not switch within the bisection's range")
+    if not values["arming_trip_mv"] > 0:
+        raise MeasureError(f"{path}: arming trip of {values['arming_trip_mv']:g} mV")
+    return values["arming_trip_mv"]
+
+
 def channel(folder, vdd):
-    """correct_shots, walk_ps and linear_walk_ps of the timed and quiet shots in folder."""
+    """correct_shots, walk_ps and linear_walk_ps of the timed and quiet shots in folder, and the faintest
+    timed shot's first lobe at the comparator inputs against the arming comparator's trip point."""
     folder = Path(folder)
     timed = sorted(folder.glob("timed_*"))
     quiet = sorted(folder.glob("quiet_*"))
@@ -152,10 +203,11 @@ def channel(folder, vdd):
         raise MeasureError(f"{folder}: no timed or no quiet shot records")
 
     correct = 0
-    delays, linear = [], []
+    delays, linear, lobes = [], [], []
     for path in timed:
-        start, peak, edges, waves = shot(path, vdd, ["lattice"])
+        start, peak, edges, waves = shot(path, vdd, ["lattice", "cmp"])
         linear.append(lattice_crossing(waves, start, path) - start)
+        lobes.append((peak, first_lobe(waves, start, path)))
         if len(edges) == 1:
             correct += 1
             delays.append(edges[0] - start)
@@ -171,6 +223,11 @@ def channel(folder, vdd):
         figures["walk_ps"] = walk(delays) * 1e12
     else:
         print("walk_ps not computed: a timed shot gave no single edge")
+
+    faintest, lobe = min(lobes)
+    trip = arming_trip(folder / "arming_trip.txt")
+    print(f"first lobe of the {faintest * 1e6:.2f} uA shot at the comparator inputs: {lobe * 1e3:.2f} mV")
+    figures.update({"lobe_mv": lobe * 1e3, "arming_trip_mv": trip, "lobe_margin": lobe * 1e3 / trip})
     return figures
 
 

@@ -58,15 +58,29 @@ def write(path, names, signals, end=600e-9):
     path.write_text("".join(lines))
 
 
+def comparator_inputs(crossing, amp, sign=1.0):
+    # first lobe of 5.25 mV/uA, 31.5 mV at 6 uA, on a small offset that the lobe is taken from zero with
+    peak = sign * 5.25e-3 * amp / 1e-6
+    return [(0.0, 0.4e-3), (PULSE_START, 0.4e-3), (PULSE_START + 30e-9, peak), (crossing, 0.0),
+            (crossing + 30e-9, -1.2 * peak), (crossing + 300e-9, 0.0)]
+
+
+def trip_record(path, inside="1.000000e+00", trip="2.100000e+01"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"arming_inside = {inside}\narming_trip_mv = {trip}\n")
+
+
 def channel_set(folder, delays):
-    names = ["i(vsense)", "v(out)", "v(armed)", "lattice"]
+    names = ["i(vsense)", "v(out)", "v(armed)", "lattice", "cmp"]
     for amp, delay, crossing in zip(TIMED_AMPS, delays, LATTICE_CROSSINGS):
         write(folder / f"timed_{amp * 1e6:g}u.txt", names,
               [pulse(PULSE_START, amp), step(PULSE_START + delay * 1e-9),
-               step(PULSE_START + 10e-9), lattice(PULSE_START + crossing * 1e-9, amp)])
+               step(PULSE_START + 10e-9), lattice(PULSE_START + crossing * 1e-9, amp),
+               comparator_inputs(PULSE_START + crossing * 1e-9, amp)])
     write(folder / "quiet_1.5u.txt", names,
           [pulse(PULSE_START, 1.5e-6), step(590e-9, high=0.0), step(590e-9, high=0.0),
-           lattice(PULSE_START + 54e-9, 1.5e-6)])
+           lattice(PULSE_START + 54e-9, 1.5e-6), comparator_inputs(PULSE_START + 54e-9, 1.5e-6)])
+    trip_record(folder / "arming_trip.txt")
 
 
 def wake_set(folder, shots, settled=55.2):
@@ -300,6 +314,16 @@ def main():
 
     # an output set before the pulse, at a shot whose timing would otherwise be good
     wake_set(CASES / "wake_early_edge", [(0.4, None), (0.6, 55.2), (0.8, -20.0), (1.0, 55.2), (1.2, 55.2)])
+
+    # the 6 uA shot with its comparator inputs swapped, and arming trip records that must not pass
+    write(CASES / "swapped_inputs" / "timed_6u.txt", ["i(vsense)", "v(out)", "v(armed)", "lattice", "cmp"],
+          [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.3e-9), step(PULSE_START + 10e-9),
+           lattice(PULSE_START + 54e-9, 6e-6), comparator_inputs(PULSE_START + 54e-9, 6e-6, sign=-1.0)])
+    trip_record(CASES / "arming_trip" / "garbled.txt", trip="2.1000q0e+01")
+    trip_record(CASES / "arming_trip" / "outside.txt", inside="0.000000e+00")
+    trip_record(CASES / "arming_trip" / "negative.txt", trip="-2.100000e+01")
+    trip_record(CASES / "arming_trip" / "nan.txt", trip="nan")
+    (CASES / "arming_trip" / "missing.txt").write_text("arming_inside = 1.000000e+00\n")
 
     names = ["i(vsense)", "v(out)", "v(armed)", "lattice"]
     write(CASES / "truncated" / "timed_6u.txt", names,

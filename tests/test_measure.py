@@ -234,3 +234,47 @@ def test_tail_arm_without_a_reference_is_wrong(tmp_path):
     shutil.copy(CASES / "hazards_clean" / "tail_arm.txt", folder / "tail_arm.txt")
     assert measure.hazards(folder, VDD)["false_edges"] == 1
 
+
+def test_faint_lobe_against_arming_trip():
+    figures = measure.channel(CASES / "channel_faint_slow", VDD)
+    # 5.25 mV/uA at 6 uA over a 21 mV trip
+    assert figures["lobe_mv"] == pytest.approx(31.5, abs=1e-6)
+    assert figures["arming_trip_mv"] == pytest.approx(21.0, abs=1e-6)
+    assert figures["lobe_margin"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_lobe_is_the_faintest_shots_whatever_its_name(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_strong_slow", folder)
+    (folder / "timed_6u.txt").rename(folder / "timed_0.txt")
+    (folder / "timed_60u.txt").rename(folder / "timed_zz.txt")
+    assert measure.channel(folder, VDD)["lobe_mv"] == pytest.approx(31.5, abs=1e-6)
+
+
+def test_swapped_comparator_inputs_fail(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(CASES / "swapped_inputs" / "timed_6u.txt", folder / "timed_6u.txt")
+    with pytest.raises(measure.MeasureError, match="first lobe is negative"):
+        measure.channel(folder, VDD)
+
+
+def test_record_without_comparator_inputs_fails(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(CASES / "truncated" / "timed_6u.txt", folder / "timed_6u.txt")
+    with pytest.raises(measure.MeasureError, match="header lacks cmp"):
+        measure.channel(folder, VDD)
+
+
+@pytest.mark.parametrize("name, message", [("garbled", ":2: not a number"), ("outside", "does not switch"),
+                                           ("negative", "trip of -21 mV"), ("nan", "arming_trip_mv is nan"),
+                                           ("missing", "no arming_trip_mv"), ("absent", "no such file")])
+def test_broken_arming_trip_fails(tmp_path, name, message):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    (folder / "arming_trip.txt").unlink()
+    if name != "absent":
+        shutil.copy(CASES / "arming_trip" / f"{name}.txt", folder / "arming_trip.txt")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.channel(folder, VDD)

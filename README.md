@@ -80,6 +80,19 @@ The project's own rows from the same run:
 The timing comparator's fitted delay constant B is 1.63 ns*sqrt(mV/ns) at typical, with t_dmin = 2.01 ns
 (`tcomp_ramp`).
 
+Two of the project's rows were changed or added after that run, and were run alone at tt with
+`signoff sim signoff/ariel.toml hazards --corner tt` and `... channel --corner tt`. The tail case of
+`hazards` (1.5 uA 1.2 us after 60 uA, with `clear` between) now counts its edge as false unless it lies
+within 2 ns of the 60 uA shot's delay in the same bench, and counts any edge after the faint pulse as
+false, so an edge missed at 60 uA and a false arm at 1.5 uA no longer pass as one correct edge. At tt the
+edge came 7 ps from that delay and `false_edges` stayed 0. The row `arming_margin` divides the 6 uA shot's
+first lobe at the comparator inputs (`cmp_p - cmp_n` in the detector) by the arming comparator's trip
+point, and must be at least 1.5. The `channel` bench finds the trip on the channel's own `acomp`, by
+bisection of operating points on equal and opposite DC currents into the comparator inputs, which set a
+differential across the coupling's resistors and are zero during the shots. At tt the lobe was 29.97 mV
+against a trip of 20.05 mV, a margin of 1.49, so the row is missed at tt. The lattice output's first lobe
+in the same shot is 34.7 mV. Slow and fast were not run.
+
 The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
 setup and hold slack of 6.677 and 0.650 ns at slow and 10.527 and 0.160 ns at fast with a 5 % derate; no
 route violation. On the whole channel (`sequence`) it reported hit then miss at every corner.
@@ -349,7 +362,7 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `postamp_dc` | gain at 5 MHz with the lattice, DC linearity sweep, headroom (run at the corner and at 1.71 V, -40 C) | 11.9 |
 | `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps | 15.9 |
 | `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 117.0 (30 samples) |
-| `channel` | whole channel, seven shots | 106.8 |
+| `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 106.8 |
 | `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 171.1 |
 | `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current, and a wake shot on 5 uA | 84.2 |
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
@@ -360,6 +373,10 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `flow` | controller through the OpenROAD flow, timed at slow and fast | 146.9 (NUM_CORES = 2) |
 | `model` | command bench: block simulations for the model, the model, and the six timed shots of the whole channel | 116.1 |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
+
+The `channel` and `model` figures above predate the arming comparator's trip search and the comparator
+noise deck. Timed alone at tt on a copy of its netlist, the trip search (nine operating points of the
+whole channel) took 10.4 CPU seconds, and the comparator deck of the model 8.9 s.
 
 A whole `.ci/run` took 65.8 CPU minutes (3,878 s user and 69 s system, 17.3 minutes of wall time on 8
 cores) for commit 2c9ecf9, timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of

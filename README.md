@@ -141,12 +141,13 @@ comparator's own input-referred noise, added as powers. The SNR is the first lob
 inputs over sigma_v alone.
 
 The comparator's own noise comes from a `.noise` of `tcomp` held at U_off from the ramp deck, on the
-channel's amplifiers, lattice and coupling with `eq` released and with the acomp and arming logic as load
+channel's amplifiers, lattice and coupling with `eq` released and with `acomp` and `arm_gate` as load
 (`benches/model/comparator.sp`). The output noise of the comparator's devices at its second stage's
 differential output, integrated from 1 kHz to 1 GHz as sigma_v is, is divided by the gain from the
 comparator inputs to that node at 100 kHz. The gain falls above about 40 MHz, so the input pair's white
-noise counts only within the comparator's own bandwidth. The bench prints the comparator's noise (`comparator_noise_mv`) and, beside the jitter at an SNR of 20 (`jitter_ns`), the jitter of the 6 uA
-shot (`jitter_6ua_ns`). A first lobe of 20 sigma_v belongs to a pulse of about 1.4 uA, which never arms the
+noise counts only within the comparator's own bandwidth. The bench prints the comparator's noise
+(`comparator_noise_mv`) and, beside the jitter at an SNR of 20 (`jitter_ns`), the jitter of the 6 uA shot
+(`jitter_6ua_ns`). A first lobe of 20 sigma_v belongs to a pulse of about 1.4 uA, which never arms the
 channel.
 
 Figures of the `model` bench in the CI run of commit 2c9ecf9:
@@ -193,7 +194,7 @@ On a fresh machine:
 
 | command | what it does |
 | --- | --- |
-| `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay and the walk |
+| `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay, the walk and the 6 uA shot's margin over the arming trip point |
 | `make test` | netlists every cell and runs the pytest suite (the test command of CI) |
 | `make layout` | draws the preamplifier core in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
 | `make picture` | writes `doc/preamp_layout.png` from the drawn core with KLayout |

@@ -58,15 +58,29 @@ def write(path, names, signals, end=600e-9):
     path.write_text("".join(lines))
 
 
+def comparator_inputs(crossing, amp, sign=1.0):
+    # first lobe of 5.25 mV/uA, 31.5 mV at 6 uA, on a small offset that the lobe is taken from zero with
+    peak = sign * 5.25e-3 * amp / 1e-6
+    return [(0.0, 0.4e-3), (PULSE_START, 0.4e-3), (PULSE_START + 30e-9, peak), (crossing, 0.0),
+            (crossing + 30e-9, -1.2 * peak), (crossing + 300e-9, 0.0)]
+
+
+def trip_record(path, inside="1.000000e+00", trip="2.100000e+01"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"arming_inside = {inside}\narming_trip_mv = {trip}\n")
+
+
 def channel_set(folder, delays):
-    names = ["i(vsense)", "v(out)", "v(armed)", "lattice"]
+    names = ["i(vsense)", "v(out)", "v(armed)", "lattice", "cmp"]
     for amp, delay, crossing in zip(TIMED_AMPS, delays, LATTICE_CROSSINGS):
         write(folder / f"timed_{amp * 1e6:g}u.txt", names,
               [pulse(PULSE_START, amp), step(PULSE_START + delay * 1e-9),
-               step(PULSE_START + 10e-9), lattice(PULSE_START + crossing * 1e-9, amp)])
+               step(PULSE_START + 10e-9), lattice(PULSE_START + crossing * 1e-9, amp),
+               comparator_inputs(PULSE_START + crossing * 1e-9, amp)])
     write(folder / "quiet_1.5u.txt", names,
           [pulse(PULSE_START, 1.5e-6), step(590e-9, high=0.0), step(590e-9, high=0.0),
-           lattice(PULSE_START + 54e-9, 1.5e-6)])
+           lattice(PULSE_START + 54e-9, 1.5e-6), comparator_inputs(PULSE_START + 54e-9, 1.5e-6)])
+    trip_record(folder / "arming_trip.txt")
 
 
 def wake_set(folder, shots, settled=55.2):
@@ -99,14 +113,30 @@ def ambient_set(folder, delays, settled, awake):
           end=start + 300e-9)
 
 
+def held(rises, fall_after=250e-9):
+    """A logic output rising at each time in rises and cleared fall_after the first pulse, before the second."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        if points[-1][1] > 0:
+            points += [(PULSE_START + fall_after - 0.1e-9, VDD), (PULSE_START + fall_after + 0.1e-9, 0.0)]
+        points += [(rise - 0.1e-9, 0.0), (rise + 0.1e-9, VDD)]
+    return points
+
+
+def tail_arm(path, tail, end=600e-9):
+    """A 60 uA pulse with the output's edges at tail, in ns after it, and 1.5 uA 300 ns later."""
+    current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 1.5e-6)[1:]
+    write(path, ["i(vsense)", "v(out)"], [current, held([PULSE_START + delay * 1e-9 for delay in tail])],
+          end=PULSE_START + end)
+
+
 def hazard_set(folder, en_fall_edge, strong, overload):
     """The hazard records with one false edge or none where en falls, and the 60 and 75 uA delays in ns."""
     names = ["i(vsense)", "v(out)"]
     quiet = step(590e-9, high=0.0)
     write(folder / "clear_late.txt", names, [pulse(PULSE_START, 60e-6), quiet])
     write(folder / "early_pulse.txt", names, [pulse(PULSE_START, 60e-6), quiet])
-    current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 1.5e-6)[1:]
-    write(folder / "tail_arm.txt", names, [current, step(PULSE_START + 55e-9)], end=PULSE_START + 600e-9)
+    tail_arm(folder / "tail_arm.txt", [55.0])
     write(folder / "en_fall.txt", names,
           [pulse(PULSE_START, 60e-6), step(PULSE_START + 23e-9) if en_fall_edge else quiet])
     write(folder / "strong.txt", names, [pulse(PULSE_START, 60e-6), step(PULSE_START + strong * 1e-9)])
@@ -114,6 +144,12 @@ def hazard_set(folder, en_fall_edge, strong, overload):
     write(folder / "fresh.txt", names, [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.2e-9)])
     current = pulse(PULSE_START, 60e-6)[:-1] + pulse(PULSE_START + 300e-9, 6e-6)[1:]
     write(folder / "after_clear.txt", names, [current, step(PULSE_START + 355.25e-9)], end=PULSE_START + 600e-9)
+
+
+def garble(path, line):
+    lines = path.read_text().splitlines(keepends=True)
+    lines[line] = lines[line].replace("e-", "x-", 1)
+    path.write_text("".join(lines))
 
 
 # simulator outputs for test_model.py in the form that ngspice writes them, most of them broken on purpose
@@ -210,6 +246,49 @@ Cw7 fp vss 3f
       model xpre.x38:nlowvt_mode
         cgg           7.5e-15
 """,
+    "comparator_totals": """\
+inoise_total = 4.0000000000e-04
+inoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = 7.0000000000e-04
+onoise_total = 1.0000000000e+00
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = 9.0000000000e-03
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8.id = 8.0000000000e-03
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8.1overf = 4.1231056256e-03
+onoise_total.m.xtcomp.xm12.msky130_fd_pr__nfet_01v8 = 1.2000000000e-02
+onoise_total_r.xtcomp.xr2.rbody = 3.0000000000e-03
+onoise_total_r.xtcomp.xr2.rbody_thermal = 3.0000000000e-03
+onoise_total_r.xtcomp.xr2.rhead = 4.0000000000e-03
+onoise_total.m.xacomp.xm7.msky130_fd_pr__nfet_01v8 = 5.0000000000e-02
+onoise_total_r.xcouple.xr1.rbody = 3.0000000000e-02
+""",
+    "comparator_silent": """\
+onoise_total = 1.0000000000e+00
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = 9.0000000000e-03
+onoise_total_r.xtcomp.xr2.rbody = 0.0000000000e+00
+onoise_total_r.xtcomp.xr2.rhead = 0.0000000000e+00
+""",
+    "comparator_nan": """\
+onoise_total = 1.0000000000e+00
+onoise_total.m.xtcomp.xm11.msky130_fd_pr__nfet_01v8 = nan
+onoise_total_r.xtcomp.xr2.rbody = 3.0000000000e-03
+""",
+    "comparator_other": """\
+onoise_total = 1.0000000000e+00
+onoise_total.m.xacomp.xm7.msky130_fd_pr__nfet_01v8 = 5.0000000000e-02
+onoise_total_r.xcouple.xr1.rbody = 3.0000000000e-02
+""",
+    "comparator_spectra": """\
+ frequency         inoise_spectrum   onoise_spectrum  
+ 1.0000000000e+03  2.0000000000e-07  2.0000000000e-05 
+ 1.0000000000e+05  1.0000000000e-08  5.0000000000e-07 
+ 1.0000000000e+07  1.0000000000e-08  4.0000000000e-07 
+ 1.0000000000e+09  1.0000000000e-08  1.0000000000e-08 
+""",
+    "comparator_saturated": """\
+ frequency         inoise_spectrum   onoise_spectrum  
+ 1.0000000000e+03  2.0000000000e-07  1.0000000000e-06 
+ 1.0000000000e+05  1.0000000000e-07  5.0000000000e-07 
+ 1.0000000000e+09  1.0000000000e-07  1.0000000000e-08 
+""",
     "show_garbled": """\
  BSIM4v5: Berkeley Short Channel IGFET Model-4
      device m.xpre.x2.msky130_fd_ m.xpre.x17.msky130_fd
@@ -235,6 +314,16 @@ def main():
 
     # an output set before the pulse, at a shot whose timing would otherwise be good
     wake_set(CASES / "wake_early_edge", [(0.4, None), (0.6, 55.2), (0.8, -20.0), (1.0, 55.2), (1.2, 55.2)])
+
+    # the 6 uA shot with its comparator inputs swapped, and arming trip records that must not pass
+    write(CASES / "swapped_inputs" / "timed_6u.txt", ["i(vsense)", "v(out)", "v(armed)", "lattice", "cmp"],
+          [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.3e-9), step(PULSE_START + 10e-9),
+           lattice(PULSE_START + 54e-9, 6e-6), comparator_inputs(PULSE_START + 54e-9, 6e-6, sign=-1.0)])
+    trip_record(CASES / "arming_trip" / "garbled.txt", trip="2.1000q0e+01")
+    trip_record(CASES / "arming_trip" / "outside.txt", inside="0.000000e+00")
+    trip_record(CASES / "arming_trip" / "negative.txt", trip="-2.100000e+01")
+    trip_record(CASES / "arming_trip" / "nan.txt", trip="nan")
+    (CASES / "arming_trip" / "missing.txt").write_text("arming_inside = 1.000000e+00\n")
 
     names = ["i(vsense)", "v(out)", "v(armed)", "lattice"]
     write(CASES / "truncated" / "timed_6u.txt", names,
@@ -264,6 +353,15 @@ def main():
 
     hazard_set(CASES / "hazards_clean", en_fall_edge=False, strong=55.00, overload=55.12)
     hazard_set(CASES / "hazards_en_fall", en_fall_edge=True, strong=55.12, overload=55.00)
+
+    # tail_arm records to replace the clean one: the 60 uA edge missed and the faint pulse armed, an edge
+    # 20 ns off the 60 uA delay, both edges, a record cut before the faint pulse's tail, and a garbled line
+    tail_arm(CASES / "tail_arm" / "swapped.txt", [355.0])
+    tail_arm(CASES / "tail_arm" / "far.txt", [75.0])
+    tail_arm(CASES / "tail_arm" / "twice.txt", [55.0, 355.0])
+    tail_arm(CASES / "tail_arm" / "truncated.txt", [55.0], end=400e-9)
+    tail_arm(CASES / "tail_arm" / "garbled.txt", [55.0])
+    garble(CASES / "tail_arm" / "garbled.txt", 60)
 
     good = (CASES / "channel_faint_slow" / "timed_6u.txt").read_text().splitlines(keepends=True)
     garbled = good[:40] + [good[40].replace("e-", "x-", 1)] + good[41:]

@@ -196,3 +196,85 @@ def test_hazards_edge_after_en_falls_is_false():
     assert figures["false_edges"] == 1
     # overload earlier than the 60 uA shot this time
     assert figures["overload_shift_ps"] == pytest.approx(120.0, abs=0.5)
+
+
+def hazards_with_tail(tmp_path, name):
+    folder = tmp_path / "hazards"
+    shutil.copytree(CASES / "hazards_clean", folder)
+    shutil.copy(CASES / "tail_arm" / f"{name}.txt", folder / "tail_arm.txt")
+    return folder
+
+
+@pytest.mark.parametrize("name, errors", [("swapped", 2), ("far", 2), ("twice", 1)])
+def test_tail_arm_edge_must_be_the_strong_shots(tmp_path, name, errors):
+    # each of these gives one edge or more after the 60 uA pulse, which counting alone let through
+    assert measure.hazards(hazards_with_tail(tmp_path, name), VDD)["false_edges"] == errors
+
+
+@pytest.mark.parametrize("name, message", [("truncated", "truncated"), ("garbled", ":61: not a number")])
+def test_broken_tail_arm_record_fails(tmp_path, name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.hazards(hazards_with_tail(tmp_path, name), VDD)
+
+
+def test_tail_arm_tolerance_about_the_expected_delay():
+    starts = [100e-9, 400e-9]
+    for offset, errors in [(1.5e-9, 0), (-1.5e-9, 0), (2.5e-9, 2), (-2.5e-9, 2)]:
+        assert measure.tail_arm_errors(starts, [155e-9 + offset], 55e-9) == errors
+    assert measure.tail_arm_errors(starts, [], 55e-9) == 1
+    # the expected delay is taken from the 60 uA pulse's start, not the faint one's
+    assert measure.tail_arm_errors(starts, [455e-9], 55e-9) == 2
+    with pytest.raises(measure.MeasureError, match="expected two"):
+        measure.tail_arm_errors(starts[:1], [155e-9], 55e-9)
+
+
+def test_tail_arm_without_a_reference_is_wrong(tmp_path):
+    folder = hazards_with_tail(tmp_path, "swapped")
+    shutil.copy(CASES / "hazards_clean" / "clear_late.txt", folder / "strong.txt")
+    shutil.copy(CASES / "hazards_clean" / "tail_arm.txt", folder / "tail_arm.txt")
+    assert measure.hazards(folder, VDD)["false_edges"] == 1
+
+
+def test_faint_lobe_against_arming_trip():
+    figures = measure.channel(CASES / "channel_faint_slow", VDD)
+    # 5.25 mV/uA at 6 uA over a 21 mV trip
+    assert figures["lobe_mv"] == pytest.approx(31.5, abs=1e-6)
+    assert figures["arming_trip_mv"] == pytest.approx(21.0, abs=1e-6)
+    assert figures["lobe_margin"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_lobe_is_the_faintest_shots_whatever_its_name(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_strong_slow", folder)
+    (folder / "timed_6u.txt").rename(folder / "timed_0.txt")
+    (folder / "timed_60u.txt").rename(folder / "timed_zz.txt")
+    assert measure.channel(folder, VDD)["lobe_mv"] == pytest.approx(31.5, abs=1e-6)
+
+
+def test_swapped_comparator_inputs_fail(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(CASES / "swapped_inputs" / "timed_6u.txt", folder / "timed_6u.txt")
+    with pytest.raises(measure.MeasureError, match="first lobe is negative"):
+        measure.channel(folder, VDD)
+
+
+def test_record_without_comparator_inputs_fails(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(CASES / "truncated" / "timed_6u.txt", folder / "timed_6u.txt")
+    with pytest.raises(measure.MeasureError, match="header lacks cmp"):
+        measure.channel(folder, VDD)
+
+
+@pytest.mark.parametrize("name, message", [("garbled", ":2: not a number"), ("outside", "does not switch"),
+                                           ("negative", "trip of -21 mV"), ("nan", "arming_trip_mv is nan"),
+                                           ("missing", "no arming_trip_mv"), ("absent", "no such file")])
+def test_broken_arming_trip_fails(tmp_path, name, message):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    (folder / "arming_trip.txt").unlink()
+    if name != "absent":
+        shutil.copy(CASES / "arming_trip" / f"{name}.txt", folder / "arming_trip.txt")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.channel(folder, VDD)

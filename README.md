@@ -80,6 +80,19 @@ The project's own rows from the same run:
 The timing comparator's fitted delay constant B is 1.63 ns*sqrt(mV/ns) at typical, with t_dmin = 2.01 ns
 (`tcomp_ramp`).
 
+Two of the project's rows were changed or added after that run, and were run alone at tt with
+`signoff sim signoff/ariel.toml hazards --corner tt` and `... channel --corner tt`. The tail case of
+`hazards` (1.5 uA 1.2 us after 60 uA, with `clear` between) now counts its edge as false unless it lies
+within 2 ns of the 60 uA shot's delay in the same bench, and counts any edge after the faint pulse as
+false, so an edge missed at 60 uA and a false arm at 1.5 uA no longer pass as one correct edge. At tt the
+edge came 7 ps from that delay and `false_edges` stayed 0. The row `arming_margin` divides the 6 uA shot's
+first lobe at the comparator inputs (`cmp_p - cmp_n` in the detector) by the arming comparator's trip
+point, and must be at least 1.5. The `channel` bench finds the trip on the channel's own `acomp`, by
+bisection of operating points on equal and opposite DC currents into the comparator inputs, which set a
+differential across the coupling's resistors and are zero during the shots. At tt the lobe was 29.97 mV
+against a trip of 20.05 mV, a margin of 1.49, so the row is missed at tt. The lattice output's first lobe
+in the same shot is 34.7 mV. Slow and fast were not run.
+
 The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
 setup and hold slack of 6.677 and 0.650 ns at slow and 10.527 and 0.160 ns at fast with a 5 % derate; no
 route violation. On the whole channel (`sequence`) it reported hit then miss at every corner.
@@ -122,9 +135,20 @@ the lattice and coupling with the comparators attached. The responses come from 
 channel with `eq` released, and the DC transfers from a sweep of the photodiode current, so the post
 amplifier's compression moves the crossing. Each shot's delay is t_cross + t_dmin + B / sqrt(SR) - U_off / SR,
 with B and t_dmin fitted to the timing comparator's ramps of 3 to 40 mV/ns and U_off found by bisection, as
-in `tcomp_ramp`. Jitter is sigma_v / SR at the crossing, where sigma_v is the rms noise at the comparator
-inputs from a `.noise` of the whole channel to 1 GHz, and the SNR is the first lobe's peak at the comparator
-inputs over sigma_v.
+in `tcomp_ramp`. Jitter is the rms noise at the decision over SR at the crossing. That noise is sigma_v, the
+rms noise at the comparator inputs from a `.noise` of the whole channel to 1 GHz, and the timing
+comparator's own input-referred noise, added as powers. The SNR is the first lobe's peak at the comparator
+inputs over sigma_v alone.
+
+The comparator's own noise comes from a `.noise` of `tcomp` held at U_off from the ramp deck, on the
+channel's amplifiers, lattice and coupling with `eq` released and with `acomp` and `arm_gate` as load
+(`benches/model/comparator.sp`). The output noise of the comparator's devices at its second stage's
+differential output, integrated from 1 kHz to 1 GHz as sigma_v is, is divided by the gain from the
+comparator inputs to that node at 100 kHz. The gain falls above about 40 MHz, so the input pair's white
+noise counts only within the comparator's own bandwidth. The bench prints the comparator's noise
+(`comparator_noise_mv`) and, beside the jitter at an SNR of 20 (`jitter_ns`), the jitter of the 6 uA shot
+(`jitter_6ua_ns`). A first lobe of 20 sigma_v belongs to a pulse of about 1.4 uA, which never arms the
+channel.
 
 Figures of the `model` bench in the CI run of commit 2c9ecf9:
 
@@ -136,12 +160,27 @@ Figures of the `model` bench in the CI run of commit 2c9ecf9:
 | input-referred noise, model / `.noise` (pA/rtHz) | | 8.93 / 8.99 | 8.51 / 8.55 | 9.45 / 9.55 |
 | rms noise at the comparator inputs (mV) | | 0.344 | 0.335 | 0.355 |
 
+These figures predate the comparator's noise term. Run alone at tt after it was added
+(`signoff sim signoff/ariel.toml model --corner tt`), the bench gave:
+
+| figure | tt |
+| --- | --- |
+| rms noise at the comparator inputs, sigma_v (mV) | 0.344 |
+| timing comparator's input-referred noise (mV) | 0.133 |
+| jitter sigma at an SNR of 20 (ns) | 0.594 (0.554 without the comparator) |
+| jitter sigma of the 6 uA shot, at 2.71 mV/ns (ns) | 0.136 (0.127 without the comparator) |
+| walk agreement with the transistors (ps) | 22.3 |
+
+In the same run, the comparator's devices referred to its inputs frequency by frequency and integrated to
+1 GHz give 0.46 mV, most of it the input pair's white noise far above the comparator's bandwidth.
+
 On a copy with the post amplifier fault applied by hand, `postamp_dc` gave a gain of 1.99, 2.10 and 1.92
 at tt, slow and fast.
 
 `make walk-sweep` and `make jitter` fit the model afresh at tt and write `doc/walk_sweep.csv` and
 `doc/jitter.csv` with their plots. At commit 38f7247 the model's walk over 55 amplitudes from 6 to 60 uA
-was 41.4 ps, against 41.0 ps over the six shot amplitudes. `make plots` draws the datasheet's plots into
+was 41.4 ps, against 41.0 ps over the six shot amplitudes. The jitter record in `doc/` was written before
+the comparator's noise term and reads about 7 % low. `make plots` draws the datasheet's plots into
 `doc/plots/` from fresh runs at tt.
 
 ## Use
@@ -155,7 +194,7 @@ On a fresh machine:
 
 | command | what it does |
 | --- | --- |
-| `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay and the walk |
+| `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay, the walk and the 6 uA shot's margin over the arming trip point |
 | `make test` | netlists every cell and runs the pytest suite (the test command of CI) |
 | `make layout` | draws the preamplifier core in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
 | `make picture` | writes `doc/preamp_layout.png` from the drawn core with KLayout |
@@ -338,7 +377,7 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `postamp_dc` | gain at 5 MHz with the lattice, DC linearity sweep, headroom (run at the corner and at 1.71 V, -40 C) | 11.9 |
 | `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps | 15.9 |
 | `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 117.0 (30 samples) |
-| `channel` | whole channel, seven shots | 106.8 |
+| `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 106.8 |
 | `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 171.1 |
 | `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current, and a wake shot on 5 uA | 84.2 |
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
@@ -349,6 +388,10 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `flow` | controller through the OpenROAD flow, timed at slow and fast | 146.9 (NUM_CORES = 2) |
 | `model` | command bench: block simulations for the model, the model, and the six timed shots of the whole channel | 116.1 |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
+
+The `channel` and `model` figures above predate the arming comparator's trip search and the comparator
+noise deck. Timed alone at tt on a copy of its netlist, the trip search (nine operating points of the
+whole channel) took 10.4 CPU seconds, and the comparator deck of the model 8.9 s.
 
 A whole `.ci/run` took 65.8 CPU minutes (3,878 s user and 69 s system, 17.3 minutes of wall time on 8
 cores) for commit 2c9ecf9, timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of

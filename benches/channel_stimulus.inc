@@ -15,9 +15,9 @@ vclear clear_s 0 pwl(0 0 {clear1_on} 0 {clear1_on+2n} {vdd*clear1} {clear1_off} 
 + {clear2_on} 0 {clear2_on+2n} {vdd*clear2} {clear2_off} {vdd*clear2} {clear2_off+2n} 0)
 rclear clear_s clear 1k
 
-* arming threshold 20 mv above the vcm pin
+* arming threshold 16 mv above the vcm pin, the datasheet setting
 ethr thr_ref 0 vcm 0 1
-vthr_offset thr_o thr_ref 20m
+vthr_offset thr_o thr_ref 16m
 rthr thr_o thr 1k
 cout out 0 100f
 

@@ -12,7 +12,7 @@ en src_n 0 vol='v(vcm)-v(d)/2'
 rp src_p inp 3k
 rn src_n inn 3k
 
-* threshold pin 20 mV above vcm, as in every channel bench
+* threshold pin 20 mV above vcm; the trip minus thr is the comparator offset, which does not depend on the setting
 ethr thr_ref 0 vcm 0 1
 vthr thr_o thr_ref 20m
 rthr thr_o thr 1k

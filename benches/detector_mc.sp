@@ -11,7 +11,7 @@ ren en_s en 1k
 vclear clear_s 0 pwl(0 0 10n 0 12n {vdd} 110n {vdd} 112n 0)
 rclear clear_s clear 1k
 ethr thr_ref 0 vcm 0 1
-vthr_offset thr_o thr_ref 20m
+vthr_offset thr_o thr_ref 16m
 rthr thr_o thr 1k
 cout out 0 100f
 

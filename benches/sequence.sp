@@ -9,7 +9,7 @@ sequence: the shot controller in Icarus drives the whole channel, one 20 ua shot
 vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.5
 ethr thr_ref 0 vcm 0 1
-vthr_offset thr_o thr_ref 20m
+vthr_offset thr_o thr_ref 16m
 rthr thr_o thr 1k
 cout out 0 100f
 

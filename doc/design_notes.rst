@@ -388,7 +388,7 @@ Linearity at the preamplifier's own common mode
    At the crossed corners, driven the same way (``signoff sim corners/crossed.toml postamp_dc``), the
    linearity error at each corner's own supply and temperature is 0.71 % (ss_hot), 2.77 % (ff_cold),
    1.85 % (ff_hot_low), 3.93 % (sf), 0.39 % (fs), 5.43 % (ss_rc_low) and 5.00 % (ff_rc_high), and the
-   headroom 21.6, 151.1, 22.9, 88.2, 46.0, 9.4 and 60.6 mV. Five corners miss 2 % and three miss 25 mV,
+   headroom 21.6, 151.1, 22.9, 88.2, 46.0, 9.4 and 60.6 mV. Four corners miss 2 % and three miss 25 mV,
    and they stay listed in ``signoff/pending``. The balance of the first stage's expansion against the
    second stage's compression does not hold where the transistors and the resistors move apart.
 

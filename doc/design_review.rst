@@ -289,3 +289,144 @@ built.
      - critical
      - The input-noise row stays pending as out of reach with this specification's power limit.
      - ``noise.input_noise_pa`` (pending).
+
+Review of the complete channel
+------------------------------
+
+The channel with its model, controller and drawn preamplifier core was run again on a clean clone with an
+empty HOME, at the seven crossed corners and on hold-out cases, and its netlists, benches and model were
+read. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D15
+     - Input-referred noise 8.99, 8.55 and 9.55 pA/rtHz at tt, slow and fast: each split tail of the
+       post amplifier refers its noise differentially (5.24 pA/rtHz from each first-pair tail at tt).
+     - critical
+     - Three plans with one tail at the centre of each pair's degeneration were reviewed (V1 to V3
+       below), and the AC-coupled one was simulated on transistors: 2.99, 2.42 and 3.58 pA/rtHz, but a
+       linearity error of 14.9 to 22.7 %, because at 1.71 V the second pair cannot have a swing
+       fraction below about 0.8. The split tails stay, and the row stays pending as out of reach with
+       its figure and the analysis in the design notes (Centre-tapped degeneration).
+     - ``noise.input_noise_pa`` (pending), with the preamplifier's and the post amplifier's shares.
+   * - D16
+     - ``postamp_dc`` drove the post amplifier from an ideal 1.1 V, while the preamplifier gives about
+       1.07 V at 1.71 V; there the linearity error was 2.37, 3.96 and 1.26 % at tt, slow and fast with
+       15 to 21 mV of headroom.
+     - critical
+     - The bench drives the post amplifier from the extracted preamplifier with its photodiode and
+       pads, and takes linearity and headroom from a slow triangle through both (``ariel.linearity``).
+       The first pair is 180 um wide, which gives its low tail room at the real drive.
+     - ``postamp_dc`` (gain, linearity at 1.71 V and -40 C, headroom) at tt, slow and fast;
+       ``tests/test_linearity.py``.
+   * - D17
+     - The 6 uA shot's first lobe at the comparator inputs is 29.97, 35.22 and 25.30 mV at tt, slow and
+       fast, against an arming trip of 20.05, 20.80 and 19.88 mV with ``thr`` at 20 mV: a margin of
+       1.27 at fast.
+     - major
+     - A project row holds the lobe at 1.5 times the trip at every corner, measured in the channel
+       bench against the channel's own arming comparator. The channel benches set ``thr`` 16 mV above
+       ``vcm``, and the datasheet gives that setting as the largest that keeps 6 uA timed at every
+       corner. The comparator benches keep 20 mV, because their rows hold the offset of the trip
+       from the setting.
+     - ``channel.lobe_margin`` (row ``arming_margin``), and the 1.5 uA shot of ``channel``.
+   * - D18
+     - Walk 178 ps of 200 at slow, with the lattice crossing alone moving 129 ps.
+     - major
+     - The post amplifier at the real drive (D16) brought walk at slow to 102 ps and the lattice
+       crossing to 49 ps. The timing comparator's delay constant B was made smaller.
+     - ``channel.walk_ps`` (at most 150 ps at every corner in the README's table),
+       ``channel.linear_walk_ps``.
+   * - D19
+     - The controller opened its listen window as soon as ``clear`` fell, while the channel needs the
+       pulse 200 ns later.
+     - minor
+     - ``ariel_ctrl`` raises a laser trigger ``fire`` 11 periods (220 ns) after ``clear`` falls, for 2
+       periods, and counts the window from it.
+     - ``logic`` (trigger time, width and count, window from the trigger), reset test, ``flow``,
+       ``sequence.trigger_after_clear_ns`` (row ``sequence_trigger_after_clear``).
+   * - D20
+     - The model's sigma_v left out the timing comparator's own noise, and an SNR of 20 belongs to a
+       pulse below the arming threshold.
+     - minor
+     - The comparator's noise at its switching point is added in quadrature from a ``.noise`` of the
+       comparator on the channel's own amplifiers, lattice and coupling; the jitter at 6 uA is printed
+       beside the row's figure.
+     - ``model.comparator_noise_mv``, ``model.jitter_6ua_ns``, ``tests/test_model.py``.
+   * - D21
+     - The ``tail_arm`` hazard counted edges only, so a missed 60 uA edge and a false arm on the 1.5 uA
+       pulse passed.
+     - minor
+     - The edge must lie within 2 ns of the 60 uA shot's delay in the same bench, and any edge after
+       the faint pulse counts as false.
+     - ``hazards.false_edges``, ``tests/test_measure.py``.
+   * - D22
+     - The noise row of ``signoff/pending`` claimed a power figure that no run had shown.
+     - minor
+     - Every pending row states its measured figure and the run that made it.
+     - ``signoff/pending``, printed by CI.
+   * - D23
+     - The drawn preamplifier's M3/M4 and CMFB pair are only mirror-placed.
+     - minor
+     - Not built: the preamplifier did not change, so its core was not drawn again. Common-centroid
+       placement goes with the next drawing of the core.
+     - None.
+
+Review of the centre-tapped post amplifier plans
+------------------------------------------------
+
+For D15 three versions of a post amplifier with one tail at the centre of each pair's degeneration were
+reviewed in turn, each from the specification and its plan alone, with single-device runs of the kit.
+None was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - DC-coupled lvt pairs: kit lvt Vgs is 0.64 V at 0.45 mA at ss and -40 C, so under a 1.07 V input
+       the centre node sits at 0.03 V; lvt followers shift 0.6 V, not 0.35 V; a diode-connected
+       expansion pair saturates within 0.1 to 0.2 V, and the chain's error against the small-signal
+       line is 7.35 %.
+     - critical
+     - The plan was dropped. The linearity measure was defined against the small-signal gain with
+       tests of a known cubic.
+     - ``tests/test_linearity.py``.
+   * - V2
+     - AC-coupled input and interstage: a pseudo-resistor of 3e12 to 3e14 ohm leaves the coupled nodes
+       at gmin's level in every operating point; an nfet_01v8 second pair's flicker corner of 20 to
+       100 MHz at 85 C adds 1.0 to 3.0 pA/rtHz; levels checked at -40 C only.
+     - critical
+     - Simulated with 2 MOhm res_high_po bias resistors, 20 pF couplings and lvt pairs (design notes):
+       noise 2.99, 2.42 and 3.58 pA/rtHz, linearity error 14.9 to 22.7 %. Dropped.
+     - Design notes, Centre-tapped degeneration.
+   * - V3
+     - Native first pair, DC-coupled: no level between the stages keeps both pairs saturated at 4 of 5
+       corners, and the second pair's swing fraction of 0.87 compresses 9 to 11 % at 0.8 V out.
+     - critical
+     - Dropped; the split tails stay and the noise row stays pending.
+     - ``noise.input_noise_pa`` (pending).
+   * - V4
+     - The linearity figure divided by an input near zero, where the preamplifier's offset or a delay
+       between the records dominates.
+     - major
+     - Both records are taken about their levels at rest, aligned by their zero crossings on the
+       falling ramp, and outputs below 10 mV are left out.
+     - ``tests/test_linearity.py`` (rest offset, delay, cubic, inverted and short records).
+   * - V5
+     - No mismatch run on the post amplifier's headroom or linearity.
+     - minor
+     - Not built.
+     - None.

@@ -15,11 +15,11 @@ def triangle(time, peak):
     return np.interp(time, [0, 100e-9, 1.1e-6, 3.1e-6, 4.1e-6], [0, 0, peak, -peak, 0])
 
 
-def record(tmp_path, compression=0.0, peak=0.75, gain=GAIN, margins=(0.2, 0.3)):
+def record(tmp_path, compression=0.0, peak=0.75, gain=GAIN, margins=(0.2, 0.3), offsets=(0.0, 0.0)):
     time = np.linspace(0, 4.2e-6, 8401)
-    vin = triangle(time, peak)
+    vin = triangle(time, peak) + offsets[0]
     earlier = triangle(time - DELAY, peak)
-    vout = gain * earlier * (1 - compression * earlier ** 2)
+    vout = gain * earlier * (1 - compression * earlier ** 2) + offsets[1]
     # the first device loses margin as the output rises, the second as it falls
     vds_first = margins[0] + 0.5 - 0.2 * vout
     vds_second = margins[1] + 0.5 + 0.2 * vout
@@ -41,6 +41,12 @@ def test_linear_record_reads_zero(tmp_path):
 def test_known_cubic_compression(tmp_path):
     # out = 1.25 u (1 - 0.05 u^2): at 0.8 V out, u = 0.654 V and the gain is 2.14 % low
     figures = linearity.measure(record(tmp_path, compression=0.05))
+    assert figures["linearity_error_pct"] == pytest.approx(2.14, abs=0.02)
+
+
+@pytest.mark.parametrize("offsets", [(0.003, 0.0), (0.0, -0.004), (-0.002, 0.005)])
+def test_offsets_at_rest_are_taken_out(tmp_path, offsets):
+    figures = linearity.measure(record(tmp_path, compression=0.05, offsets=offsets))
     assert figures["linearity_error_pct"] == pytest.approx(2.14, abs=0.02)
 
 

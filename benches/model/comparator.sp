@@ -29,7 +29,7 @@ cw_cmp_p cmpp 0 8f
 cw_cmp_n cmpn 0 8f
 
 ethr thr_ref 0 vcm 0 1
-vthr thr_o thr_ref 20m
+vthr thr_o thr_ref 16m
 rthr thr_o thr 1k
 
 * the timing comparator's inputs sit d above the coupling's outputs, split between the two sides; d holds

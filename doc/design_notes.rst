@@ -93,6 +93,14 @@ Lattice crossing walk split by block (open)
    the row needs the comparators isolated from the lattice nodes, which is a change of architecture.
    The row stays pending with its figure.
 
+   With the post amplifier at the real drive (Post amplifier section) the same split was run again at
+   slow on a scratch copy of the channel bench that saves the preamplifier and post amplifier outputs
+   (``signoff sim`` at slow, ideal all-pass with tau fitted to 97 ns at 6 uA). The preamplifier's output
+   gives 8.5 ps and the post amplifier's output 8.3 ps, so the post amplifier no longer adds to the
+   spread, while the real lattice with the comparators attached gives 48.5 ps, its 60 uA crossing 97 ps
+   early. What is left is the comparators' amplitude-dependent input capacitance on the lattice nodes
+   and the kit resistors' and capacitors' own nonlinearity.
+
 Interleaved gate contacts
    The generator contacts the gates of a multi-finger device from alternate sides when L is below
    0.26 um, so the second stage (L = 0.25 um) came out of extraction as three devices with floating

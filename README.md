@@ -225,7 +225,7 @@ capacitors against the transistors) are kept in `corners/crossed.toml` and run b
 | inp, inn | input | photodiode; positive current flows into `inp` and out of `inn`; 0 to 5 uA of DC current on top of the pulses |
 | en | input | high to run, low for power-down |
 | clear | input | high for at least 100 ns, at least 1 us after a pulse; resets `out` and equalizes the coupling |
-| thr | input | arming threshold, referred to `vcm` (20 mV above it in every testbench) |
+| thr | input | arming threshold, referred to `vcm`; 14 to 16.5 mV above it (16 mV in the channel testbenches, 20 mV in the comparator testbenches, whose rows hold the trip's offset from the setting) |
 | vcm | output | detector common-mode reference, 0.61 vdd, off in power-down |
 | out | output | rises at the timing point and holds until `clear` or `en` low; drives 100 fF |
 | armed | output | high during the arming window |
@@ -374,7 +374,7 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `preamp_ac` | `.ac` with photodiode, pads and post amplifier load; `.op` headroom from the device table | 10.1 |
 | `preamp_loop` | differential and common-mode loop gain, opened between `oap`/`oan` and `outp`/`outn` in the bench | 11.6 |
 | `noise` | `.noise` of preamplifier and post amplifier with the lattice as load, with each one's share | 9.4 |
-| `postamp_dc` | gain at 5 MHz with the lattice, DC linearity sweep, headroom (run at the corner and at 1.71 V, -40 C) | 11.9 |
+| `postamp_dc` | the extracted preamplifier with photodiode and pads drives the post amplifier: gain at 5 MHz with the lattice, linearity and headroom over a slow triangle of photodiode current (`ariel.linearity`), run at the corner and at 1.71 V, -40 C | 11.9 |
 | `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps | 15.9 |
 | `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 117.0 (30 samples) |
 | `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 106.8 |

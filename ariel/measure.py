@@ -16,6 +16,10 @@ WAKE_TOLERANCE = 100e-12
 # 20 ns or more away, so 2 ns separates the two
 TAIL_TOLERANCE = 2e-9
 
+# twins lie at the same time after clear, up to the interpolation of two records, and the ambient bench
+# places its shots 10 ns or more apart
+TWIN_SPREAD = 1e-9
+
 
 class MeasureError(Exception):
     pass
@@ -333,38 +337,99 @@ def hazards(folder, vdd):
     return figures
 
 
+def after_clear(waves, vdd, start, source):
+    """Time from clear falling through vdd/2 to the pulse's 50 % point; clear must fall once before it."""
+    falls = crossings(waves["time"], waves["v(clear)"], vdd / 2, rising=False)
+    falls = falls[falls < start]
+    if len(falls) != 1:
+        raise MeasureError(f"{source}: clear falls {len(falls)} times before the pulse, expected once")
+    return start - falls[0]
+
+
+def window_groups(times):
+    """Indices of times grouped where they lie within TWIN_SPREAD of the group's earliest, earliest group first."""
+    order = sorted(range(len(times)), key=lambda index: times[index])
+    groups = []
+    for index in order:
+        if groups and times[index] - times[groups[-1][0]] <= TWIN_SPREAD:
+            groups[-1].append(index)
+        elif groups and times[index] - times[groups[-1][-1]] <= TWIN_SPREAD:
+            raise MeasureError(f"pulses {times[groups[-1][0]] * 1e9:.3f} to {times[index] * 1e9:.3f} ns after "
+                               f"clear fall into no single group")
+        else:
+            groups.append([index])
+    return groups
+
+
+def ambient_figures(shots):
+    """Largest shift and walk of shots given as (name, amplitude, dc current, time after clear, delay).
+
+    Every shot with dc current is compared with its one twin without it, of the same amplitude at the same
+    time after clear, and every shot without dc current must have a twin with it. The walk is half the
+    spread of the delays at each time that holds more than one amplitude, the largest over those times."""
+    if not shots:
+        raise MeasureError("no ambient shots")
+    groups = window_groups([after for _, _, _, after, _ in shots])
+    shifts, walks = [], []
+    for group in groups:
+        members = [shots[index] for index in group]
+        mean_after = np.mean([after for _, _, _, after, _ in members])
+        seen = {}
+        for name, amp, dc, _, delay in members:
+            key = (round(amp * 1e7), round(dc * 1e8))
+            if key in seen:
+                raise MeasureError(f"{name}: a second shot of {amp * 1e6:.2f} uA on {dc * 1e6:.2f} uA dc "
+                                   f"{mean_after * 1e9:.1f} ns after clear, beside {seen[key][0]}")
+            seen[key] = (name, delay)
+
+        for (amp, dc), (name, delay) in sorted(seen.items()):
+            if dc == 0:
+                if not any(other_amp == amp and other_dc != 0 for other_amp, other_dc in seen):
+                    raise MeasureError(f"{name}: no twin with dc current at {amp / 10:g} uA "
+                                       f"{mean_after * 1e9:.1f} ns after clear")
+                continue
+            if (amp, 0) not in seen:
+                raise MeasureError(f"{name}: no twin without dc current at {amp / 10:g} uA "
+                                   f"{mean_after * 1e9:.1f} ns after clear")
+            shift = delay - seen[(amp, 0)][1]
+            shifts.append(abs(shift))
+            print(f"{mean_after * 1e9:6.1f} ns after clear, {amp / 10:5.1f} uA on {dc / 100:4.2f} uA dc: "
+                  f"shift {shift * 1e12:+.1f} ps")
+
+        amps = {amp for amp, _ in seen}
+        if len(amps) > 1:
+            walks.append(walk([delay for _, delay in seen.values()]))
+            print(f"{mean_after * 1e9:6.1f} ns after clear: walk {walks[-1] * 1e12:.1f} ps over "
+                  f"{', '.join(f'{amp / 10:g}' for amp in sorted(amps))} uA")
+
+    if not shifts:
+        raise MeasureError("no shot with dc current")
+    if not walks:
+        raise MeasureError("no time after clear holds more than one amplitude, so there is no walk")
+    return {"shift_ps": max(shifts) * 1e12, "walk_ps": max(walks) * 1e12}
+
+
 def ambient(folder, vdd):
     """shift_ps, walk_ps and wake_shift_ps of shots with a dc photodiode current.
 
-    Each ambient_* record holds one shot with the dc current in its own column. The shift is the largest
-    change of a shot's delay from the same amplitude without dc current; the walk is half the spread of
-    every delay; the wake shift compares a shot soon after enable with a settled one, both with dc current.
+    Each ambient_* record holds one shot with the dc current and clear in their own columns. The wake shift
+    compares a shot soon after enable with a settled one, both with dc current.
     """
     folder = Path(folder)
     records = sorted(folder.glob("ambient_*"))
     if not records:
         raise MeasureError(f"{folder}: no ambient shot records")
-    delays = {}
+    shots = []
     for path in records:
-        start, peak, edges, waves = shot(path, vdd, ["i(vambient)"])
+        start, peak, edges, waves = shot(path, vdd, ["i(vambient)", "v(clear)"])
         dc = float(np.median(waves["i(vambient)"]))
+        after = after_clear(waves, vdd, start, path)
         if len(edges) != 1:
             raise MeasureError(f"{path}: {len(edges)} edges, expected one")
-        key = (round(peak * 1e7), round(dc * 1e8))
-        if key in delays:
-            raise MeasureError(f"{path}: a second shot of {peak * 1e6:.2f} uA at {dc * 1e6:.2f} uA dc")
-        delays[key] = edges[0] - start
-        print(f"{path.name}: {peak * 1e6:6.2f} uA on {dc * 1e6:4.2f} uA dc, delay {delays[key] * 1e9:.4f} ns")
-
-    references = {amp: delay for (amp, dc), delay in delays.items() if dc == 0}
-    shifted = [(amp, delay) for (amp, dc), delay in delays.items() if dc != 0]
-    if not shifted:
-        raise MeasureError(f"{folder}: no shot with dc current")
-    missing = sorted({amp for amp, _ in shifted} - set(references))
-    if missing:
-        raise MeasureError(f"{folder}: no shot without dc current at {missing[0] / 10:g} uA")
-    shift = max(abs(delay - references[amp]) for amp, delay in shifted)
-    figures = {"shift_ps": shift * 1e12, "walk_ps": walk(list(delays.values())) * 1e12}
+        shots.append((path.name, peak, dc, after, edges[0] - start))
+        print(f"{path.name}: {peak * 1e6:6.2f} uA on {dc * 1e6:4.2f} uA dc {after * 1e9:6.1f} ns after clear, "
+              f"delay {(edges[0] - start) * 1e9:.4f} ns")
+    figures = ambient_figures(shots)
 
     settled_start, _, settled, _ = shot(folder / "settled.txt", vdd)
     awake = folder / "awake.txt"

@@ -97,13 +97,20 @@ def wake_set(folder, shots, settled=55.2):
               [pulse(start, 20e-6), out, step(enable)], end=start + 300e-9)
 
 
-def ambient_set(folder, delays, settled, awake):
-    """delays: ((amplitude, dc current), delay in ns) in record order; settled and awake are the 20 uA
-    shots on 5 uA, in ns."""
-    names = ["i(vsense)", "v(out)", "i(vambient)"]
-    for index, ((amp, dc), delay) in enumerate(delays):
-        write(folder / f"ambient_{index}", names,
-              [pulse(PULSE_START, amp), step(PULSE_START + delay * 1e-9), [(0.0, dc), (1e-6, dc)]])
+def ambient_record(path, amp, dc, after, delay, end_after=300e-9):
+    """One ambient shot whose pulse comes after ns after clear falls, with its delay in ns."""
+    clear_fall = 20e-9
+    start = clear_fall + after * 1e-9
+    write(path, ["i(vsense)", "v(out)", "i(vambient)", "v(clear)"],
+          [pulse(start, amp), step(start + delay * 1e-9), [(0.0, dc), (1e-6, dc)],
+           step(clear_fall, low=VDD, high=0.0)], end=start + end_after)
+
+
+def ambient_set(folder, shots, settled, awake):
+    """shots: (amplitude, dc current, ns after clear, delay in ns) in record order; settled and awake are the
+    20 uA shots on 5 uA, in ns."""
+    for index, shot in enumerate(shots):
+        ambient_record(folder / f"ambient_{index}", *shot)
     names = ["i(vsense)", "v(out)", "v(en)"]
     write(folder / "settled.txt", names,
           [pulse(PULSE_START, 20e-6), step(PULSE_START + settled * 1e-9), step(1e-9)])
@@ -343,13 +350,32 @@ def main():
         write(CASES / "two_pulses" / f"{label}.txt", names,
               [current, step(PULSE_START + 55e-9)], end=PULSE_START + 600e-9)
 
-    # dc current moving the faint shot most in one set and the strong shot most in the other
-    ambient_set(CASES / "ambient_faint_moves",
-                [((6e-6, 0.0), 55.20), ((60e-6, 0.0), 55.00), ((6e-6, 2.5e-6), 55.25), ((60e-6, 2.5e-6), 55.02),
-                 ((6e-6, 5e-6), 55.28), ((60e-6, 5e-6), 54.96)], settled=55.10, awake=55.16)
-    ambient_set(CASES / "ambient_strong_moves",
-                [((60e-6, 5e-6), 55.09), ((6e-6, 5e-6), 55.18), ((60e-6, 2.5e-6), 55.05), ((6e-6, 2.5e-6), 55.19),
-                 ((60e-6, 0.0), 55.00), ((6e-6, 0.0), 55.20)], settled=55.10, awake=55.04)
+    # the bench's ten shots, the largest shift at 220 ns in one set and at 700 ns in the other, each time
+    # with its own dark delays, so that a twin taken from another time or a signed maximum shows
+    ambient_set(CASES / "ambient_early_moves",
+                [(6e-6, 0.0, 209, 55.20), (60e-6, 0.0, 209, 55.00), (6e-6, 2.5e-6, 209, 55.23),
+                 (60e-6, 2.5e-6, 209, 55.02), (6e-6, 5e-6, 209, 55.26), (60e-6, 5e-6, 209, 54.97),
+                 (6e-6, 0.0, 220, 55.12), (6e-6, 5e-6, 220, 55.20), (6e-6, 0.0, 700, 55.25),
+                 (6e-6, 5e-6, 700, 55.20)], settled=55.10, awake=55.16)
+    ambient_set(CASES / "ambient_late_moves",
+                [(6e-6, 5e-6, 700, 55.18), (6e-6, 0.0, 700, 55.30), (6e-6, 5e-6, 220, 55.31),
+                 (6e-6, 0.0, 220, 55.24), (60e-6, 5e-6, 209, 55.05), (6e-6, 5e-6, 209, 55.16),
+                 (60e-6, 2.5e-6, 209, 55.03), (6e-6, 2.5e-6, 209, 55.22), (60e-6, 0.0, 209, 55.00),
+                 (6e-6, 0.0, 209, 55.20)], settled=55.10, awake=55.04)
+
+    # records to put into the early set: a dark twin 10 ns off, a second lit shot at 220 ns, a record cut
+    # 150 ns after its pulse, a garbled line, a record without clear and one whose clear falls after the pulse
+    broken = CASES / "ambient_records"
+    ambient_record(broken / "twin_off.txt", 6e-6, 0.0, 690, 55.25)
+    ambient_record(broken / "duplicate.txt", 6e-6, 5e-6, 220, 55.14)
+    ambient_record(broken / "truncated.txt", 6e-6, 5e-6, 220, 55.20, end_after=150e-9)
+    ambient_record(broken / "garbled.txt", 6e-6, 5e-6, 220, 55.20)
+    garble(broken / "garbled.txt", 60)
+    write(broken / "no_clear.txt", ["i(vsense)", "v(out)", "i(vambient)"],
+          [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.2e-9), [(0.0, 5e-6), (1e-6, 5e-6)]])
+    write(broken / "clear_late.txt", ["i(vsense)", "v(out)", "i(vambient)", "v(clear)"],
+          [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.2e-9), [(0.0, 5e-6), (1e-6, 5e-6)],
+           step(PULSE_START + 20e-9, low=VDD, high=0.0)])
 
     hazard_set(CASES / "hazards_clean", en_fall_edge=False, strong=55.00, overload=55.12)
     hazard_set(CASES / "hazards_en_fall", en_fall_edge=True, strong=55.12, overload=55.00)

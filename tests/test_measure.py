@@ -154,28 +154,71 @@ def test_command_line_fails_on_a_missing_record(tmp_path):
     assert "=" not in result.stdout
 
 
-def test_ambient_shift_walk_and_wake_when_the_faint_shot_moves():
-    figures = measure.ambient(CASES / "ambient_faint_moves", VDD)
-    # 6 uA moves 80 ps at 5 uA dc; delays span 54.96 to 55.28 ns; wake shot 60 ps late
+def test_ambient_largest_shift_early_in_the_window():
+    figures = measure.ambient(CASES / "ambient_early_moves", VDD)
+    # shifts of +30, +20, +60 and -30 ps at 209 ns, +80 ps at 220 ns and -50 ps at 700 ns; the walk
+    # spans 54.97 to 55.26 ns at 209 ns alone; wake shot 60 ps late
     assert figures["shift_ps"] == pytest.approx(80.0, abs=0.5)
-    assert figures["walk_ps"] == pytest.approx(160.0, abs=0.5)
+    assert figures["walk_ps"] == pytest.approx(145.0, abs=0.5)
     assert figures["wake_shift_ps"] == pytest.approx(60.0, abs=0.5)
 
 
-def test_ambient_shift_walk_and_wake_when_the_strong_shot_moves():
-    figures = measure.ambient(CASES / "ambient_strong_moves", VDD)
-    # 60 uA moves 90 ps at 5 uA dc, recorded in reverse order; wake shot 60 ps early
-    assert figures["shift_ps"] == pytest.approx(90.0, abs=0.5)
-    assert figures["walk_ps"] == pytest.approx(100.0, abs=0.5)
+def test_ambient_largest_shift_late_in_the_window():
+    figures = measure.ambient(CASES / "ambient_late_moves", VDD)
+    # recorded in reverse order; -120 ps at 700 ns against +70 ps at 220 ns and at most +50 ps at 209 ns,
+    # where the walk spans 55.00 to 55.22 ns; wake shot 60 ps early
+    assert figures["shift_ps"] == pytest.approx(120.0, abs=0.5)
+    assert figures["walk_ps"] == pytest.approx(110.0, abs=0.5)
     assert figures["wake_shift_ps"] == pytest.approx(60.0, abs=0.5)
 
 
-def test_ambient_without_a_dark_reference_fails(tmp_path):
+def ambient_with(tmp_path, replace=None, remove=()):
     folder = tmp_path / "ambient"
-    shutil.copytree(CASES / "ambient_faint_moves", folder)
-    (folder / "ambient_1").unlink()
-    with pytest.raises(measure.MeasureError, match="no shot without dc current at 60"):
+    shutil.copytree(CASES / "ambient_early_moves", folder)
+    for name in remove:
+        (folder / name).unlink()
+    for name, record in (replace or {}).items():
+        shutil.copy(CASES / "ambient_records" / record, folder / name)
+    return folder
+
+
+@pytest.mark.parametrize("remove, message", [
+    ("ambient_8", "no twin without dc current at 6 uA 700"),
+    ("ambient_9", "no twin with dc current at 6 uA 700"),
+    ("ambient_1", "no twin without dc current at 60 uA 209"),
+])
+def test_ambient_shot_without_its_twin_fails(tmp_path, remove, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.ambient(ambient_with(tmp_path, remove=[remove]), VDD)
+
+
+def test_ambient_twin_at_another_time_fails(tmp_path):
+    folder = ambient_with(tmp_path, {"ambient_8": "twin_off.txt"})
+    with pytest.raises(measure.MeasureError, match="no twin with dc current at 6 uA 690"):
         measure.ambient(folder, VDD)
+
+
+def test_ambient_duplicate_shot_fails(tmp_path):
+    folder = ambient_with(tmp_path, {"ambient_10": "duplicate.txt"})
+    with pytest.raises(measure.MeasureError, match="a second shot of 6.00 uA on 5.00 uA dc 220"):
+        measure.ambient(folder, VDD)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("truncated.txt", "truncated"),
+    ("garbled.txt", "not a number"),
+    ("no_clear.txt", r"header lacks v\(clear\)"),
+    ("clear_late.txt", "clear falls 0 times before the pulse"),
+])
+def test_ambient_broken_record_fails(tmp_path, record, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.ambient(ambient_with(tmp_path, {"ambient_7": record}), VDD)
+
+
+def test_ambient_times_that_chain_into_no_group_fail():
+    with pytest.raises(measure.MeasureError, match="no single group"):
+        measure.window_groups([220e-9, 220.8e-9, 221.6e-9])
+    assert measure.window_groups([700e-9, 209e-9, 220.4e-9, 220e-9]) == [[1], [3, 2], [0]]
 
 
 def test_ambient_without_records_fails(tmp_path):

@@ -93,6 +93,29 @@ differential across the coupling's resistors and are zero during the shots. At t
 against a trip of 20.05 mV, a margin of 1.49, so the row is missed at tt. The lattice output's first lobe
 in the same shot is 34.7 mV. Slow and fast were not run.
 
+The `ambient` bench was extended after that run to place shots across the listen window. Beside the 6 and
+60 uA shots on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, it runs 6 uA on 0 and 5 uA of DC
+current 220 ns after `clear` falls, where the controller's trigger comes, and 700 ns after it. Each shot is
+compared with its twin without DC current at the same amplitude and the same time after `clear`, which the
+measurement reads from the record, and `shift_ps` is the largest change over every amplitude, DC level and
+time. `walk_ps` is the half spread at 209 ns, the only time with both amplitudes. The figures below come from
+`signoff sim signoff/ariel.toml ambient --corner tt`, then `slow`, then `fast`, on commit 4976fa1, with the
+preamplifier extracted and the other blocks from their schematics. A positive shift is a later edge with DC
+current.
+
+| shift from 5 uA of DC current (ps) | tt | slow | fast |
+| --- | --- | --- | --- |
+| 6 uA, 209 ns after `clear` | +8.1 | +2.7 | +14.7 |
+| 60 uA, 209 ns after `clear` | +25.9 | -23.3 | +17.1 |
+| 6 uA, 220 ns after `clear` (trigger) | +8.8 | +6.0 | +15.7 |
+| 6 uA, 700 ns after `clear` | +13.8 | +18.5 | +10.0 |
+
+The largest shift is still the 60 uA shot's at 209 ns, so the three rows read as the six-shot bench of commit
+147e244 gave them: `shift_ps` 25.9, 23.3 and 17.1 ps, `walk_ps` 33.7, 55.7 and 61.7 ps and `wake_shift_ps`
+1.9, 4.2 and 1.1 ps at tt, slow and fast. They differ from the CI run above, which predates the later
+changes to the post amplifier and the arming threshold. A 6 uA shot on 5 uA of DC current 2000 ns after
+`clear` falls, run by hand at slow on a copy of the bench, moved by +6.4 ps.
+
 The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
 setup and hold slack of 6.677 and 0.650 ns at slow and 10.527 and 0.160 ns at fast with a 5 % derate; no
 route violation. On the whole channel (`sequence`) it reported hit then miss at every corner.
@@ -230,10 +253,15 @@ capacitors against the transistors) are kept in `corners/crossed.toml` and run b
 | out | output | rises at the timing point and holds until `clear` or `en` low; drives 100 fF |
 | armed | output | high during the arming window |
 
-The channel needs 200 ns after `clear` falls for the charge injected by the equalize gates to die away, and a
-shot sooner than that can move by tens of ps. The shot controller keeps this gap itself. It fires the laser
-with its `fire` output 220 ns after `clear` falls and opens the listen window from that trigger, so the pulse
-must follow the trigger, and no other timing of the pulse against `clear` is required.
+The equalize and bypass gates inject charge when `clear` falls, and with DC photodiode current the lattice and
+coupling then relax for a while. On 5 uA of DC current a 6 uA shot 29 ns after `clear` falls moved by -99 ps
+at tt and -126 ps at slow against the same shot without DC current, beside the 100 ps of the `ambient_shift`
+row (run by hand on a copy of the `ambient` bench with the pulse moved), so the channel needs 200 ns after
+`clear` falls before a pulse. The shot controller keeps this gap itself. It fires the laser with its `fire`
+output 220 ns after `clear` falls and opens the listen window from that trigger, so the pulse must follow the
+trigger, and no other timing of the pulse against `clear` is required. The `ambient` bench times 6 uA on
+5 uA of DC current at the trigger and 700 ns after `clear` falls, where it moved by at most 19 ps at tt, slow
+and fast (see Results).
 
 ## Shot controller
 
@@ -365,8 +393,9 @@ by hand to a copy of the sources, it made `sh benches/logic/run.sh` report 57,55
 ## Testbenches and CI time
 
 Each whole-channel shot is its own transient run from the operating point, with `clear` pulsed first and
-the pulse 210 ns after `clear` falls. The CPU times are user seconds of one `signoff sim` run at typical on
-this project's 8-core machine, taken one bench after another while two other simulations ran.
+the pulse 210 ns after `clear` begins to fall (209 ns between their 50 % points), unless the table gives
+other times. The CPU times are user seconds of one `signoff sim` run at typical on this project's 8-core
+machine, taken one bench after another while two other simulations ran.
 
 | bench | what it runs | CPU at tt (s) |
 | --- | --- | --- |
@@ -379,7 +408,7 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 117.0 (30 samples) |
 | `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 106.8 |
 | `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 171.1 |
-| `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current, and a wake shot on 5 uA | 84.2 |
+| `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, 6 uA on 0 and 5 uA at 220 and 700 ns, and a wake shot on 5 uA | 220.7 |
 | `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
 | `power` | whole channel, `en` low then high | 11.9 |
 | `sequence` | `ariel_ctrl` in Icarus on the whole channel: a 20 uA shot and an empty window | 42.1 |
@@ -389,9 +418,11 @@ this project's 8-core machine, taken one bench after another while two other sim
 | `model` | command bench: block simulations for the model, the model, and the six timed shots of the whole channel | 116.1 |
 | `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
 
-The `channel` and `model` figures above predate the arming comparator's trip search and the comparator
-noise deck. Timed alone at tt on a copy of its netlist, the trip search (nine operating points of the
-whole channel) took 10.4 CPU seconds, and the comparator deck of the model 8.9 s.
+The `ambient` figure was taken with its ten shots on a busier machine, where the same bench with its first
+six shots took 129.6 s (both `/usr/bin/time signoff sim signoff/ariel.toml ambient --corner tt`). The
+`channel` and `model` figures above predate the arming comparator's trip search and the comparator noise
+deck. Timed alone at tt on a copy of its netlist, the trip search (nine operating points of the whole
+channel) took 10.4 CPU seconds, and the comparator deck of the model 8.9 s.
 
 A whole `.ci/run` took 65.8 CPU minutes (3,878 s user and 69 s system, 17.3 minutes of wall time on 8
 cores) for commit 2c9ecf9, timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of

@@ -165,9 +165,10 @@ def test_ambient_largest_shift_early_in_the_window():
 
 def test_ambient_largest_shift_late_in_the_window():
     figures = measure.ambient(CASES / "ambient_late_moves", VDD)
-    # recorded in reverse order; -120 ps at 700 ns against +70 ps at 220 ns and at most +50 ps at 209 ns,
-    # where the walk spans 55.00 to 55.22 ns; wake shot 60 ps early
-    assert figures["shift_ps"] == pytest.approx(120.0, abs=0.5)
+    # recorded in reverse order; -240 ps at 700 ns against +70 ps at 220 ns and at most +50 ps at 209 ns,
+    # where the walk spans 55.00 to 55.22 ns, less than the half spread of the two shots at 700 ns; wake
+    # shot 60 ps early
+    assert figures["shift_ps"] == pytest.approx(240.0, abs=0.5)
     assert figures["walk_ps"] == pytest.approx(110.0, abs=0.5)
     assert figures["wake_shift_ps"] == pytest.approx(60.0, abs=0.5)
 

@@ -134,10 +134,12 @@ disarmed.
 
 Note that the coupling holds about 7 % of each pulse's peak and releases it with a 0.5 us time constant.
 ``clear`` empties it, so the next ``clear`` must come at least 1 us after a pulse. The charge injected by
-the equalize gates needs 200 ns after ``clear`` falls to die away, and the channel benches place their
-pulses 210 ns after ``clear``. The shot controller keeps this gap. It raises the laser trigger ``fire``
-220 ns after ``clear`` falls and opens the listen window with it, so the pulse must follow the trigger,
-and no other timing of the pulse against ``clear`` is required.
+the equalize gates needs about 200 ns after ``clear`` falls to die away where ambient light is present: a
+6 uA shot on 5 uA of DC current 29 ns after ``clear`` moved by -98.8 ps at tt and -126.0 ps at slow in a
+scratch run of the ``ambient`` bench. The shot controller keeps the gap. It raises the laser trigger
+``fire`` 220 ns after ``clear`` falls and opens the listen window with it, so the pulse must follow the
+trigger, and no other timing of the pulse against ``clear`` is required. The channel benches place their
+pulses 209 ns after ``clear`` by the 50 % points, and the ``ambient`` bench also at 220 and 700 ns.
 
 Shot controller
 ---------------

@@ -10,8 +10,8 @@ from pathlib import Path
 CORNERS = ("tt", "slow", "fast")
 
 # benches whose decks hold the preamplifier, which the channel configuration takes from its layout
-EXTRACTED_BENCHES = {"preamp_ac", "preamp_loop", "noise", "channel", "hazards", "wake", "ambient", "power",
-                     "sequence"}
+EXTRACTED_BENCHES = {"preamp_ac", "preamp_loop", "noise", "postamp_dc", "channel", "hazards", "wake", "ambient",
+                     "power", "sequence"}
 MODEL_BENCHES = {"model"}
 OTHER_VIEWS = {"logic": "RTL", "flow": "routed"}
 
@@ -63,6 +63,7 @@ LABELS = {
     "sequence_reports": "controller on the channel, wrong reports",
     "sequence_clear": "controller on the channel, clear width",
     "sequence_pulse_after_clear": "controller on the channel, pulse after clear",
+    "sequence_trigger_after_clear": "controller on the channel, trigger after clear",
 }
 
 

@@ -341,7 +341,8 @@ read. The findings and their fixes follow.
      - Walk 178 ps of 200 at slow, with the lattice crossing alone moving 129 ps.
      - major
      - The post amplifier at the real drive (D16) brought walk at slow to 102 ps and the lattice
-       crossing to 49 ps. The timing comparator's delay constant B was made smaller.
+       crossing to 49 ps, and the crossing's shares were traced again at slow (design notes, Lattice
+       crossing walk split by block). The timing comparator's B is unchanged in this change.
      - ``channel.walk_ps`` (at most 150 ps at every corner in the README's table),
        ``channel.linear_walk_ps``.
    * - D19

@@ -64,25 +64,25 @@ C {devices/lab_pin.sym} 700 -180 0 0 {name=l33 lab=nb}
 C {devices/lab_pin.sym} 740 -150 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 740 -180 0 0 {name=l35 lab=vss}
 T {80 ua, 40 ua per input device} 760 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -180 0 0 {name=M9 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -180 0 0 {name=M9 L=1 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -210 0 0 {name=l36 lab=t2}
 C {devices/lab_pin.sym} 960 -180 0 0 {name=l37 lab=nb}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l39 lab=vss}
-T {120 ua} 1020 -140 0 0 0.2 0.2 {}
+T {80 ua, so that b tracks u_off over corners} 1020 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -180 0 0 {name=M10 L=1 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -210 0 0 {name=l40 lab=t3}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l41 lab=nb}
 C {devices/lab_pin.sym} 1260 -150 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1260 -180 0 0 {name=l43 lab=vss}
 T {80 ua, o3 slews on it at the timing edge} 1280 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=M11 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=M11 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -210 0 0 {name=l44 lab=o1n}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l45 lab=inp}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l46 lab=t1}
 C {devices/lab_pin.sym} 1520 -180 0 0 {name=l47 lab=vss}
-T {24 um2 for about 1 mv offset sigma, each um2 adds 7 ff on the inputs} 1540 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M12 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {16 um2: 1.1 mv offset sigma, each um2 adds 6 ff on the inputs} 1540 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M12 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 10 0 0 {name=l48 lab=o1p}
 C {devices/lab_pin.sym} 180 40 0 0 {name=l49 lab=inn}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l50 lab=t1}
@@ -93,52 +93,52 @@ C {devices/lab_pin.sym} 460 10 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l53 lab=o1n}
 C {devices/lab_pin.sym} 440 40 0 0 {name=l54 lab=vss}
 T {12.5 kohm, its pole at o1 sets most of b} 500 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3 W=1.41 L=53.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3 W=1.41 L=52.83 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 10 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l56 lab=o1p}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l57 lab=vss}
-T {3 % above r2: u_off = 0.03 i / gm of m11, which follows kt/q as b does} 760 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M33 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.6 % above r2: u_off = 0.016 i / gm of m11, 1.3 b at tt, slow and fast} 760 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M33 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=l58 lab=o1p}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l59 lab=inp}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l60 lab=o1p}
 C {devices/lab_pin.sym} 1000 40 0 0 {name=l61 lab=vss}
 T {half of m11, source on drain, cancels its gate-drain charge on the input} 1020 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M34 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M34 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 10 0 0 {name=l62 lab=o1n}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l63 lab=inn}
 C {devices/lab_pin.sym} 1260 70 0 0 {name=l64 lab=o1n}
 C {devices/lab_pin.sym} 1260 40 0 0 {name=l65 lab=vss}
 T {matches m33} 1280 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M13 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M13 L=0.3 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 10 0 0 {name=l66 lab=o2n}
 C {devices/lab_pin.sym} 1480 40 0 0 {name=l67 lab=o1p}
 C {devices/lab_pin.sym} 1520 70 0 0 {name=l68 lab=t2}
 C {devices/lab_pin.sym} 1520 40 0 0 {name=l69 lab=vss}
-T {second pair, 8 um2, its offset divided by a gain of 9} 1540 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M14 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {second pair small and short for little charge on o1, 0.6 mv offset sigma} 1540 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M14 L=0.3 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l70 lab=o2p}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l71 lab=o1n}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l72 lab=t2}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l73 lab=vss}
 T {matches m13} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 260 0 0 {name=R4 W=1.41 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 260 0 0 {name=R4 W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 230 0 0 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 460 290 0 0 {name=l75 lab=o2n}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l76 lab=vss}
-T {8.4 kohm, 0.5 v drop keeps the next pair saturated at slow} 500 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R5 W=1.41 L=35 model=res_high_po spiceprefix=X mult=1}
+T {12.5 kohm, 0.5 v drop keeps the next pair saturated at slow} 500 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R5 W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l78 lab=o2p}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l79 lab=vss}
 T {matches r4} 760 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M15 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M15 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l80 lab=mir}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l81 lab=o2p}
 C {devices/lab_pin.sym} 1000 290 0 0 {name=l82 lab=t3}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l83 lab=vss}
-T {l 0.3 for gain} 1020 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=M16 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {small and short: the charge on o2 sets most of b} 1020 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=M16 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l84 lab=o3}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l85 lab=o2n}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l86 lab=t3}

@@ -21,8 +21,9 @@ vd d 0 pwl(0 {v_lead} {t_zero-t_lead} {v_lead} {t_zero+t_lead} {-v_lead})
 vs s 0 0
 va a 0 0
 vb b 0 0
-ep src_p 0 vol='v(vcm)+v(c)+v(a)+(v(d)+v(s))/2'
-en src_n 0 vol='v(vcm)+v(c)+v(b)-(v(d)+v(s))/2'
+ve e 0 dc 0 ac 1
+ep src_p 0 vol='v(vcm)+v(c)+v(a)+(v(d)+v(s)+v(e))/2'
+en src_n 0 vol='v(vcm)+v(c)+v(b)-(v(d)+v(s)+v(e))/2'
 rp src_p inp 3k
 rn src_n inn 3k
 
@@ -34,7 +35,7 @@ cw_tim tim 0 5f
 cw_arm arm 0 5f
 
 .control
-save vdd inp inn tim arm
+save vdd src_p inp inn tim arm
 
 * u_off by bisection at vcm
 alter vs dc=-20m
@@ -82,6 +83,12 @@ let reversal_count = $reversal_first + mean(wrong)*length(wrong)
 set reversal_total = "$&reversal_count"
 alter va dc=0
 alter vb dc=0
+
+* input capacitance of both comparators, differential drive about vcm
+ac lin 1 10meg 10meg
+let admittance = (v(src_p)-v(inp))/3000/v(inp)
+let input_capacitance = imag(admittance)/(2*pi*10e6)*1e15
+set input_capacitance = "$&input_capacitance"
 
 * one falling ramp per slew rate
 set failures = 0
@@ -131,5 +138,8 @@ if $failures = 0 & $start_ok & $end_ok
   echo "u_off_per_b = $&ratio"
 end
 echo "reversals = $reversal_total"
+if $input_capacitance > 0
+  echo "input_capacitance_ff = $input_capacitance"
+end
 .endc
 .end

@@ -381,7 +381,8 @@ Timing comparator offset across mismatch
    mV moves the 6 uA crossing by about 0.35 ns, so the detector's walk reached 1004 ps in one of 30
    mismatch samples. The first pair is 24/1 um and the second 16/0.5 um, which gives 0.98 mV sigma in
    ``comp_offset`` (30 samples at tt, -0.25 to 4.16 mV about the nominal 2.0 mV). A 32/1 um pair gave
-   0.96 mV but loaded the lattice more, which cost as much slope as it saved offset.
+   0.96 mV but loaded the lattice more, which cost as much slope as it saved offset. The first pair was
+   later reduced to 16/1 um for the walk at slow (see "B reduced at the second and third pairs").
 
 Arming comparator offset against the faint pulse
    In the detector mismatch run, 8 of 30 samples gave no edge on the 6 uA shot. That shot's first lobe
@@ -422,15 +423,88 @@ U_off not tracking B
    3 % longer load on one side of the first stage, so U_off = 0.03 I / gm of the input pair follows
    kT/q as B does. With the first stage's pole at o1 setting most of B, U_off / B is 1.22 to 1.28 over
    the locked corners. At the crossed corners it runs from 0.99 (ff, 85 C, res high) to 1.56 (ss,
-   -40 C, res low), where the Vgs/R current moves by -23 % and +31 %.
+   -40 C, res low), where the Vgs/R current moves by -23 % and +31 %. The load is now 1.6 % longer,
+   since B was reduced (see "B reduced at the second and third pairs").
 
-Comparator walk at typical (open)
+Comparator walk at typical
    With the slower first stage the comparator's delay follows B / sqrt(SR) closely, and the residual
-   between the 6 uA and 60 uA slopes grows with B. The channel walk is 60 ps at tt and 149 ps at slow,
-   against 13 and 40 ps with the first cut's comparators, so the walk row at typical (a stretch row) is
-   missed. A second pair of 8/0.15 um flattens the ramp
-   delays to 37 ps over 3 to 40 mV/ns at tt, but B then follows temperature again (0.78 to 1.56), and
-   U_off / B ran from 1.17 to 1.80 over the locked corners.
+   between the 6 uA and 60 uA slopes grows with B. With B = 1.63 ns*sqrt(mV/ns) the channel walk was
+   61.0, 178.2 and 79.3 ps at tt, slow and fast, against 13 and 40 ps at tt and slow with the first
+   cut's comparators, so the stretch walk row at typical was missed. A second pair of 8/0.15 um
+   flattened the ramp delays to 37 ps over 3 to 40 mV/ns at tt, but B then followed temperature again
+   (0.78 to 1.56), and U_off / B ran from 1.17 to 1.80 over the locked corners. B is now reduced at the
+   second and third pairs, as described in the entries that follow.
+
+More current in the first pair
+   The trials in this and the next three entries were simulated by hand on copies of the netlist, in
+   the ``tcomp_ramp`` and ``channel`` testbenches.
+   Twice the first pair's current (160 uA), with loads of half the resistance at 2.85 um width, gave
+   B = 1.45 ns*sqrt(mV/ns) at tt. The pair moved towards strong inversion (I / gm from 67 to 86 mV), so
+   the first stage's gain fell, and the wider loads added capacitance at o1. A 48/0.5 um pair of the
+   same area at that current gave B = 1.17 but put 15 fF more on each input (ac analysis of the
+   comparator alone). Twice the third stage's
+   current raised B to 1.77. None of these was kept.
+
+Where B is made
+   Capacitance added to each node in turn located B at tt: 20 fF on each o1 node raised it
+   by about 0.085 and 20 fF on each o2 node by about 0.06, while capacitance on o3 lowered it. The
+   16/0.3 um third pair loads o2 most, and replacing it with 4/0.15 um lowered B from 1.63 to 1.21.
+   With the second pair at 8/0.25 um as well, B was 0.83 at tt but 0.70 at slow, where U_off / B of
+   1.27 would have put U_off at 0.91 mV, below the 1 mV floor. With U_off / B near 1.29, U_off reaches
+   1 mV at slow only for B of 0.78 or more there, so the pairs were sized for B near 0.9 at tt.
+
+Walk at slow with the 24/1 um first pair
+   With a 24/1 um first pair, an 8/0.5 um second pair, the 4/0.15 um third pair and U_off of 1.17 mV,
+   B was 0.94, 0.79 and 1.02 at tt, slow and fast, and the channel walk 32.8, 153.0 and 49.9 ps. At slow
+   the lattice crossing of the 60 uA shot comes 257 ps before the faint shots', and the comparator's
+   residual between the 15 uA and 60 uA slopes added 52 ps. The input capacitance of the first pair
+   is part of that lattice walk, so the pair is now 16/1 um, with 47 fF less on each input, which
+   brings the lattice walk at slow from 128.8 to 120.0 ps. A 20/0.8 um pair gave a lower offset
+   sigma (1.25 mV) but 125.2 ps of lattice walk and 151.7 ps of channel walk at slow, because its input
+   capacitance changes more between balance and full drive (48 against 39 fF over +-100 mV at tt, in
+   the ac analysis of the comparator alone).
+
+Second stage current and U_off / B at slow
+   With the present pairs and the second stage at 120 uA, B was 0.88, 0.72 and 0.99 at tt, slow and
+   fast, and U_off / B 1.35, 1.41 and 1.36. At 80 uA, with 12.5 kOhm loads for the same 0.5 V drop, B
+   falls less at slow and U_off / B stays within 1.29 to 1.33 at the locked corners. This also saves
+   40 uA.
+
+B reduced at the second and third pairs
+   The comparator now has a 16/1 um first pair with 8/0.15 um neutralizing devices, an 8/0.3 um second
+   pair on an 80 uA tail, a 4/0.15 um third pair, and a 1.6 % longer load on one side of the first
+   stage. The figures below are from the schematic, each from ``signoff sim signoff/ariel.toml BENCH
+   --corner CORNER`` run one bench and one corner at a time, before the change and after it. The input
+   capacitance before the change comes from the present ``tcomp_ramp`` on the earlier netlist.
+
+   =============================================  =====================  =====================
+   figure (bench)                                 before, tt/slow/fast   after, tt/slow/fast
+   =============================================  =====================  =====================
+   B, ns*sqrt(mV/ns) (``tcomp_ramp``)             1.629/1.420/1.755      0.921/0.793/1.009
+   t_dmin, ns (``tcomp_ramp``)                    2.013/2.277/1.763      1.378/1.528/1.213
+   U_off, mV (``tcomp_ramp``)                     2.004/1.731/2.244      1.189/1.023/1.340
+   U_off / B (``tcomp_ramp``)                     1.231/1.219/1.279      1.291/1.290/1.328
+   input capacitance of both comparators, fF      239.4/250.8/235.5      192.4/200.7/190.0
+   (``tcomp_ramp``)
+   channel walk, ps (``channel``)                 61.0/178.2/79.3        29.3/143.6/43.9
+   lattice walk, ps (``channel``)                 10.0/128.8/22.7        13.8/120.0/24.1
+   =============================================  =====================  =====================
+
+   Every corner gives seven correct shots and no output reversal. Over 30 mismatch samples at tt
+   (``comp_offset``) the switching point runs from -1.65 to 4.12 mV with a sigma of 1.33 mV, against
+   -0.25 to 4.16 mV and 0.98 mV before. Enlarging one pair at a time in copies run by hand with the
+   same 30 seeds put the first pair's share of that sigma at about 1.1 mV and the second's at 0.6 mV. The detector's walk over 30 mismatch samples (``detector_mc``, with
+   the post amplifier pulses written again by ``make pulses``) is 660 ps at worst (sample 13), against
+   575 ps in the CI run of commit 2c9ecf9. The channel's power at tt is 8.55 mW (``power``). With the
+   ramps led by 4 ns instead of 10 ns before the crossing (``tcomp_ramp --at t_lead=4n``), the delay
+   at 3 mV/ns moves by 4 ps, against 38 ps before, so the delay depends much less on the pulse's shape
+   ahead of the crossing. ``hazards`` gave no false edge and one overload edge at every corner
+   (overload shift 19.1, 97.5 and 35.2 ps), and ``ambient`` gave shifts of 14.3, 68.6 and 15.2 ps and
+   walks of 18.4, 148.8 and 41.1 ps at tt, slow and fast.
+
+   At the crossed corners (``signoff sim corners/crossed.toml tcomp_ramp``) U_off / B runs from 0.98 at
+   ss_hot to 1.81 at ff_cold, against 0.99 to 1.56 before, because B falls to 0.60 at ff_cold (1.27
+   before) while U_off stays at 1.09 mV.
 
 Output level at a low input common mode
    With the inputs 0.35 V below vcm at ss, 1.71 V and -40 C, the arming comparator's signal pair
@@ -500,9 +574,9 @@ preamplifier     headroom at least 81.4 mV (ss_rc_low), bandwidth at least 11.9 
 post amplifier   linearity 0.78 to 4.28 % and headroom 6.5 to 80.9 mV, listed per corner in the Post
                  amplifier section (``postamp_dc``, input common mode 1.1 V); five corners miss 2 % and
                  three miss 25 mV, and they stay listed in ``signoff/pending``
-comparators      no output reversal, U_off 1.83 to 2.22 mV, arming trip 19.8 to 20.6 mV, U_off / B 0.99
-                 to 1.56 (``tcomp_ramp``, ``comp_offset``); the ratio leaves the locked corners' band at
-                 four corners and is listed in ``signoff/pending``
+comparators      no output reversal, U_off 1.08 to 1.32 mV, arming trip 19.8 to 20.6 mV, U_off / B 0.98
+                 to 1.81 (``tcomp_ramp``, ``comp_offset``, after the change that reduced B); the ratio
+                 leaves the locked corners' band at five corners and is listed in ``signoff/pending``
 ===============  ==========================================================================================
 
 Whole channel, with the netlists of commit cb71630 (``signoff sim corners/crossed.toml channel power wake

@@ -77,8 +77,23 @@ The project's own rows from the same run:
 | timing comparator switching point over 30 samples (mV) | -2 to 6, sigma at most 1.5 | -0.25 to 4.16, sigma 0.98 | | |
 | arming comparator trip point over 30 samples (mV) | 14 to 26, sigma at most 2 | 17.05 to 23.18, sigma 1.29 | | |
 
-The timing comparator's fitted delay constant B is 1.63 ns*sqrt(mV/ns) at typical, with t_dmin = 2.01 ns
-(`tcomp_ramp`).
+The timing comparator's fitted delay constant B is 1.63 ns*sqrt(mV/ns) at typical in that run, with
+t_dmin = 2.01 ns (`tcomp_ramp`). Since then its second and third pairs have been made smaller and its
+first pair 16/1 um. From the schematic, one bench and one corner at a time with `signoff sim
+signoff/ariel.toml BENCH --corner CORNER`, the comparator now gives:
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| B (ns*sqrt(mV/ns)), `tcomp_ramp` | | 0.921 | 0.793 | 1.009 |
+| t_dmin (ns), `tcomp_ramp` | | 1.378 | 1.528 | 1.213 |
+| U_off (mV), `tcomp_ramp` | 1 to 3 | 1.189 | 1.023 | 1.340 |
+| U_off / B, `tcomp_ramp` | 1.19 to 1.36 | 1.291 | 1.290 | 1.328 |
+| walk over 6 to 60 uA (ps), `channel` | at most 200 (50 at tt, stretch) | 29.3 | 143.6 | 43.9 |
+| lattice crossing walk (ps), `channel` | at most 40 | 13.8 | 120.0 | 24.1 |
+| switching point over 30 samples (mV), `comp_offset` | -2 to 6, sigma at most 1.5 | -1.65 to 4.12, sigma 1.33 | | |
+| walk across 30 mismatch samples, worst (ps), `detector_mc` | at most 1000 | 660 (sample 13) | | |
+
+The design steps and the other benches run after the change are in `doc/design_notes.rst` (Comparators).
 
 The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
 setup and hold slack of 6.677 and 0.650 ns at slow and 10.527 and 0.160 ns at fast with a 5 % derate; no
@@ -97,9 +112,9 @@ timing, the electrical table of this run with min, typ and max for every row, th
 
 Rows not met are listed with their figures in `signoff/pending`, which CI prints. The input-referred noise is out of reach with the specified post amplifier within 11 mW (the
 post amplifier's split tails give 8.8 pA/rtHz of it, the preamplifier 1.9), and the lattice crossing walk
-at slow is 128.8 ps against the project's 40 ps. The stretch walk row at typical is missed at 61.0 ps,
-because the larger comparator input pairs that hold the mismatch walk raised B. The crossed corners, run
-by hand, are recorded in `doc/design_notes.rst`.
+at slow is 128.8 ps against the project's 40 ps (120.0 ps with the smaller comparator pair). The stretch
+walk row at typical, missed at 61.0 ps in that run, is met at 29.3 ps since the comparator change. The
+crossed corners, run by hand, are recorded in `doc/design_notes.rst`.
 
 ## Model
 

@@ -189,7 +189,8 @@ of the rows named here are in the README's results table, which names the run th
    * - D13
      - U_off stayed at 1.5 to 1.7 mV while B moved from 0.70 to 1.45 ns*sqrt(mV/ns) over corners.
      - major
-     - U_off is derived from the quantity that sets B.
+     - U_off is derived from the quantity that sets B, by a longer load on one side of the first stage
+       (3 %, and 1.6 % since the B reduction of D18).
      - ``tcomp_ramp.u_off_per_b`` at every corner, and at the crossed corners by hand.
    * - D14
      - A fresh machine needed ``pip install`` before ``make channel`` and ``make test``.
@@ -342,9 +343,12 @@ read. The findings and their fixes follow.
      - major
      - The post amplifier at the real drive (D16) brought walk at slow to 102 ps and the lattice
        crossing to 49 ps, and the crossing's shares were traced again at slow (design notes, Lattice
-       crossing walk split by block). The timing comparator's B is unchanged in this change.
+       crossing walk split by block). The timing comparator's later stages were made smaller and its
+       U_off load step 1.6 % instead of 3 %, which took B from 1.63 to 0.92 ns*sqrt(mV/ns) at tt
+       with U_off / B held at 1.29 to 1.33.
      - ``channel.walk_ps`` (at most 150 ps at every corner in the README's table),
-       ``channel.linear_walk_ps``.
+       ``channel.linear_walk_ps``, ``tcomp_ramp`` (B, U_off, U_off / B), ``comp_offset``,
+       ``detector_mc``.
    * - D19
      - The controller opened its listen window as soon as ``clear`` fell, while the channel needs the
        pulse 200 ns later.

@@ -100,9 +100,9 @@ Operating conditions
      -
      - pF
    * - arming threshold ``thr - vcm``
-     -
-     - 20
-     -
+     - 14
+     - 16
+     - 16.5
      - mV
    * - load on ``out``
      -
@@ -131,6 +131,12 @@ it crosses the threshold during its first lobe, which arms the gate for about 15
 falls back through U_off the timing comparator's output rises and clocks ``out`` high. A pulse below the
 threshold never arms, so it gives no edge, and a comparator edge that comes after the window finds the gate
 disarmed.
+
+The threshold is set at ``thr``. At 16 mV above ``vcm`` the 6 uA shot's first lobe at the comparator inputs
+is 31.4, 36.7 and 26.5 mV at tt, slow and fast against a trip point of 16.1, 16.7 and 16.0 mV, a margin of
+1.95, 2.20 and 1.66 (row ``arming_margin``, CI run of commit 4f3f2de). Above 16.5 mV the faint end loses
+its margin of 1.5 at fast, where the lattice's resistors and capacitors are low. Below 14 mV the 1.5 uA
+shot's lobe, about a quarter of the 6 uA lobe (9.2 mV at slow), comes within 1.5 times of the trip point.
 
 Note that the coupling holds about 7 % of each pulse's peak and releases it with a 0.5 us time constant.
 ``clear`` empties it, so the next ``clear`` must come at least 1 us after a pulse. The charge injected by
@@ -343,7 +349,7 @@ over the same band, over the midband gain to that node. The SNR is the first lob
 inputs over sigma_v alone. ngspice's devices are silent in transient, so jitter is known from the model
 only.
 
-Figures of the ``model`` bench in the CI run of commit 2c9ecf9, each fitted to block simulations at its
+Figures of the ``model`` bench in the CI run of commit 4f3f2de, each fitted to block simulations at its
 own corner, with the preamplifier core extracted:
 
 .. list-table::
@@ -356,61 +362,68 @@ own corner, with the preamplifier core extracted:
      - fast
    * - walk agreement with the six shots on transistors (ps)
      - at most 100
-     - 22.3
-     - 38.8
-     - 47.7
+     - 7.7
+     - 18.9
+     - 22.8
    * - jitter sigma at an SNR of 20 (ns)
      - at most 1.5 (stretch)
-     - 0.554
-     - 0.726
-     - 0.458
+     - 0.636
+     - 0.789
+     - 0.558
+   * - jitter sigma of the 6 uA shot (ns)
+     -
+     - 0.147
+     - 0.152
+     - 0.158
    * - walk, model and transistors (ps)
      -
-     - 41.0, 61.0
-     - 193.9, 178.2
-     - 50.6, 79.3
+     - 28.6, 29.3
+     - 66.5, 69.1
+     - 29.5, 44.2
    * - input-referred noise, model and ``.noise`` (pA/rtHz)
      -
-     - 8.93, 8.99
-     - 8.51, 8.55
-     - 9.45, 9.55
+     - 8.97, 9.04
+     - 8.60, 8.64
+     - 9.48, 9.58
    * - noise terms: feedback resistors, input devices, post amplifier (pA/rtHz)
      -
-     - 1.11, 1.09, 8.79
-     - 0.95, 0.79, 8.42
-     - 1.26, 1.42, 9.26
+     - 1.11, 1.08, 8.84
+     - 0.95, 0.79, 8.51
+     - 1.26, 1.41, 9.29
    * - rms noise at the comparator inputs, sigma_v (mV)
      -
-     - 0.344
-     - 0.335
-     - 0.355
+     - 0.362
+     - 0.353
+     - 0.376
+   * - timing comparator's input-referred noise (mV)
+     -
+     - 0.213
+     - 0.162
+     - 0.263
    * - B (ns*sqrt(mV/ns)), t_dmin (ns), U_off (mV)
      -
-     - 1.635, 2.014, 2.004
-     - 1.423, 2.278, 1.731
-     - 1.759, 1.765, 2.244
+     - 0.923, 1.377, 1.189
+     - 0.789, 1.531, 1.023
+     - 1.019, 1.211, 1.340
 
 The three noise terms add as powers. The post amplifier's term is most of the total, which is why the noise
 row is not met.
 
-The table's jitter predates the comparator's noise term. Run alone at tt after it was added, the ``model``
-bench gave a comparator noise of 0.133 mV against sigma_v of 0.344 mV, a jitter of 0.594 ns at an SNR of 20
-(0.554 ns without the comparator) and 0.136 ns for the 6 uA shot, which crosses at 2.71 mV/ns. An SNR of 20
-belongs to a pulse of about 1.4 uA, below the arming threshold, so the 6 uA figure is the faintest armed
-shot's.
+An SNR of 20 belongs to a pulse of about 1.4 uA, below the arming threshold, so the 6 uA figure is the
+faintest armed shot's.
 
 ``make walk-sweep`` and ``make jitter`` fit the model afresh at tt and write the walk over 55 amplitudes
 (``doc/walk_sweep.csv``) and the jitter against SNR from 5 to 100 (``doc/jitter.csv``), each with the
-command and commit in its header. At commit 38f7247 the walk over the 55 amplitudes was 41.4 ps, against
-41.0 ps over the six shot amplitudes.
+command and commit in its header. At commit 4f3f2de the walk over the 55 amplitudes was 28.6 ps, as over
+the six shot amplitudes.
 
 Plots
 -----
 
 ``make plots`` runs ``preamp_ac``, ``noise``, ``wake`` and ``model`` at tt with ``signoff sim`` and draws
 the plots below from their records into ``doc/plots/``, with the model's walk record over the transistor
-shots. The plots here were drawn by ``make plots`` at commit 38f7247, which differs from commit 2c9ecf9 in
-the table writer, the plot script and the way the records name their commit, not in the design.
+shots. The plots here were drawn by ``make plots`` on the design of commit 4f3f2de, the commit of the CI
+run above.
 
 .. figure:: plots/walk.png
 
@@ -434,8 +447,7 @@ the table writer, the plot script and the way the records name their commit, not
 
 .. figure:: jitter.png
 
-   Model jitter sigma against SNR, tt (``make jitter``), written before the comparator's noise term was
-   added; it reads about 7 % low.
+   Model jitter sigma against SNR, tt (``make jitter``), with the timing comparator's own noise.
 
 .. figure:: preamp_layout.png
 
@@ -447,19 +459,19 @@ What is not verified
 The following are not met, or were not run, and are stated here so that the table is not read as more
 than it is.
 
-* The input-referred noise is 8.55 to 9.55 pA/rtHz against at most 3 at every corner. The post amplifier's
-  split tails give about 8.8 pA/rtHz of it and the preamplifier about 1.9. A post amplifier that closes it
-  was reviewed and dropped, because it cannot hold 2 % linearity at 1.71 V and the channel would need
-  13.4 mW.
-* The lattice crossing walk, with no comparator delay, is 128.8 ps at slow against the project's
-  40 ps. Closing it needs the comparators isolated from the lattice.
-* The walk at tt is 61.0 ps against the stretch limit of 50 ps.
+* The input-referred noise is 8.64 to 9.58 pA/rtHz against at most 3 at every corner. The post amplifier's
+  split tails give about 8.8 pA/rtHz of it and the preamplifier about 1.9. Post amplifiers with one tail at
+  the centre of each pair's degeneration were reviewed in three versions and one was simulated: its noise
+  was 2.42 to 3.58 pA/rtHz, but its linearity error 14.9 to 22.7 %, because at 1.71 V the second pair
+  cannot swing 0.4 V per side with the DC drop that the centre tap puts in its degeneration.
+* The lattice crossing walk, with no comparator delay, is 40.6 ps at slow against the project's 40 ps.
 * Only the preamplifier core is drawn. Every other block is simulated from its schematic with estimated
   wire loads, and the channel as a whole has no layout.
 * The crossed corners (slow and hot, fast and cold, fast and hot at 1.71 V, sf, fs, and resistors and
-  capacitors against the transistors) are run by hand outside CI. There, the post amplifier's linearity
-  reaches 2.9 to 4.3 % at five corners against 2 %, its headroom falls to 6.5 to 13.8 mV at three corners
-  against the project's 25 mV, and U_off / B leaves its band.
+  capacitors against the transistors) are run by hand outside CI. There, the post amplifier's linearity,
+  driven by the extracted preamplifier, reaches 2.8 to 5.4 % at four corners against 2 %, its headroom
+  falls to 9.4 to 22.9 mV at three corners against the project's 25 mV, the noise is 8.8 to 9.3 pA/rtHz,
+  and U_off / B leaves its band at five corners.
 * Mismatch is run on the detector, fed the typical post amplifier's pulses, and on the two comparators.
   The preamplifier and post amplifier are not run with mismatch.
 * The controller is simulated as RTL, in Icarus on its own and inside ngspice on the transistor channel.

@@ -593,6 +593,11 @@ B reduced at the second and third pairs
    ss_hot to 1.81 at ff_cold, against 0.99 to 1.56 before, because B falls to 0.60 at ff_cold (1.27
    before) while U_off stays at 1.09 mV.
 
+   The figures above were taken with the post amplifier of commit a938bcd. Together with the post
+   amplifier at the real drive (Post amplifier section), the CI run of commit 4f3f2de gives a channel
+   walk of 29.3, 69.1 and 44.2 ps, a lattice walk of 28.3, 40.6 and 28.4 ps at tt, slow and fast, and
+   645.9 ps at worst over the 30 mismatch samples (sample 13).
+
 Output level at a low input common mode
    With the inputs 0.35 V below vcm at ss, 1.71 V and -40 C, the arming comparator's signal pair
    lost its tail and the output stayed low for a 60 mV input. The tail mirrors run at half the current

@@ -31,126 +31,91 @@ The design follows the high/lowpass timing discriminator with offset walk compen
 
 ## Results
 
-Figures of the CI run of commit 2c9ecf9 on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME:
-`signoff run signoff/ariel.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/preamp.toml`, verdict
-SIGNOFF PASS) at tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V,
-85 C, res and cap low). The preamplifier is simulated from its extracted layout (capacitance only) in
-every bench, and every other block from its schematic with estimated wire loads. The extracted core
-passes DRC in the PDK's KLayout deck and in Magic with no error and matches its schematic in LVS.
+Figures of the CI run of commit 4f3f2de on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME:
+`signoff run signoff/ariel.toml`, verdict SIGNOFF OPEN with 43 of 45 spec items passed and the two open
+ones listed in `signoff/pending`, and `signoff run signoff/preamp.toml`, verdict SIGNOFF PASS) at tt
+(1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low).
+The preamplifier is simulated from its extracted layout (capacitance only) in every bench that holds it,
+and every other block from its schematic with estimated wire loads. The extracted core passes DRC in the
+PDK's KLayout deck and in Magic with no error and matches its schematic in LVS. The margin column gives
+the worst corner's distance from the limit.
 
-| figure | limit | tt | slow | fast |
-| --- | --- | --- | --- | --- |
-| correct shots of seven | 7 | 7 | 7 | 7 |
-| walk over 6 to 60 uA (ps) | at most 200 (50 at tt, stretch) | 61.0 | 178.2 | 79.3 |
-| walk across 30 mismatch samples at tt, worst (ps) | at most 1000 | 575 (sample 13) | | |
-| model walk against the transistors, six amplitudes (ps) | at most 100 | 22.3 | 38.8 | 47.7 |
-| model jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.554 | 0.726 | 0.458 |
-| wake-up (us) | at most 2 | 0.80 | 1.00 | 0.80 |
-| active power (mW) | at most 11 | 8.63 | | |
-| power-down current (uA) | at most 5 | 0.00375 | 0.0003 | 0.864 |
-| preamplifier bandwidth, extracted core, in both configurations (MHz) | at least 10 | 15.8 | 12.4 | 20.7 |
-| transimpedance (kOhm) | 9.5 to 10.5 | 9.99 | | |
-| differential phase margin (deg) | at least 50 | 110.0 | 128.5 | 93.5 |
-| common-mode phase margin (deg) | at least 50 | 81.0 | 87.7 | 66.9 |
-| input-referred noise (pA/rtHz) | at most 3 | 8.99 | 8.55 | 9.55 |
-| post amplifier gain at 5 MHz | 1.1 to 1.3 | 1.204 | 1.258 | 1.171 |
-| post amplifier linearity at 1.71 V, -40 C (%) | at most 2 | 0.61 | 1.25 | 1.66 |
-| bias start-up (us) | at most 1 | 0.32 | 0.40 | 0.26 |
+| figure | limit | tt | slow | fast | margin |
+| --- | --- | --- | --- | --- | --- |
+| correct shots of seven | 7 | 7 | 7 | 7 | 0 |
+| walk over 6 to 60 uA (ps) | at most 200 (50 at tt, stretch) | 29.3 | 69.1 | 44.2 | 130.9 (20.7 at tt) |
+| walk across 30 mismatch samples at tt, worst (ps) | at most 1000 | 645.9 (sample 13) | | | 354.1 |
+| model walk against the transistors, six amplitudes (ps) | at most 100 | 7.7 | 18.9 | 22.8 | 77.2 |
+| model jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.636 | 0.789 | 0.558 | 0.711 |
+| wake-up (us) | at most 2 | 0.80 | 1.00 | 0.80 | 1.00 |
+| active power (mW) | at most 11 | 8.56 | | | 2.44 |
+| power-down current (uA) | at most 5 | 0.00375 | 0.0003 | 0.864 | 4.14 |
+| preamplifier bandwidth, extracted core, in both configurations (MHz) | at least 10 | 15.8 | 12.4 | 20.8 | 2.4 |
+| transimpedance (kOhm) | 9.5 to 10.5 | 9.99 | | | 0.49 |
+| differential phase margin (deg) | at least 50 | 109.8 | 128.2 | 93.2 | 43.2 |
+| common-mode phase margin (deg) | at least 50 | 80.8 | 87.4 | 66.7 | 16.7 |
+| input-referred noise (pA/rtHz) | at most 3 | 9.04 | 8.64 | 9.58 | -6.58 (pending) |
+| post amplifier gain at 5 MHz, driven by the preamplifier | 1.1 to 1.3 | 1.207 | 1.266 | 1.170 | 0.034 |
+| post amplifier linearity at 1.71 V, -40 C, driven by the preamplifier (%) | at most 2 | 0.57 | 1.00 | 1.30 | 0.70 |
+| bias start-up (us) | at most 1 | 0.32 | 0.39 | 0.26 | 0.61 |
 
 The project's own rows from the same run:
 
-| figure | limit | tt | slow | fast |
-| --- | --- | --- | --- | --- |
-| lattice crossing walk, no comparator delay (ps) | at most 40 | 10.0 | 128.8 | 22.7 |
-| preamplifier headroom (mV) | at least 50 | 124.5 | 104.4 | 127.3 |
-| post amplifier headroom over the swing (mV) | at least 25 | 44.5 | 37.0 | 45.0 |
-| comparator offset U_off (mV) | 1 to 3 | 2.00 | 1.73 | 2.24 |
-| U_off / B | 1.19 to 1.36 | 1.231 | 1.219 | 1.279 |
-| comparator output reversals | 0 | 0 | 0 | 0 |
-| false edges in the hazard cases | 0 | 0 | 0 | 0 |
-| edges from a 75 uA overload | 1 | 1 | 1 | 1 |
-| delay of the 75 uA overload against 60 uA (ps) | at most 1000 | 0.7 | 77.2 | 16.8 |
-| delay shift of 6 uA after a cleared 60 uA shot (ps) | at most 200 | 5.7 | 37.7 | 1.1 |
-| delay shift from 2.5 and 5 uA of ambient light (ps) | at most 100 | 13.2 | 67.4 | 15.1 |
-| walk with 0 to 5 uA of ambient light, 6 and 60 uA (ps) | at most 200 | 15.2 | 156.4 | 57.5 |
-| wake shot on 5 uA of ambient light against settled (ps) | at most 100 | 2.5 | 4.3 | 0.7 |
-| timing comparator switching point over 30 samples (mV) | -2 to 6, sigma at most 1.5 | -0.25 to 4.16, sigma 0.98 | | |
-| arming comparator trip point over 30 samples (mV) | 14 to 26, sigma at most 2 | 17.05 to 23.18, sigma 1.29 | | |
+| figure | limit | tt | slow | fast | margin |
+| --- | --- | --- | --- | --- | --- |
+| lattice crossing walk, no comparator delay (ps) | at most 40 | 28.3 | 40.6 | 28.4 | -0.6 (pending) |
+| 6 uA first lobe over the arming trip point | at least 1.5 | 1.95 | 2.20 | 1.66 | 0.16 |
+| preamplifier headroom (mV) | at least 50 | 124.5 | 104.4 | 127.3 | 54.4 |
+| post amplifier headroom over the swing, driven by the preamplifier (mV) | at least 25 | 82.7 | 41.0 | 65.6 | 16.0 |
+| comparator offset U_off (mV) | 1 to 3 | 1.19 | 1.02 | 1.34 | 0.02 |
+| U_off / B | 1.19 to 1.36 | 1.291 | 1.290 | 1.328 | 0.032 |
+| comparator output reversals | 0 | 0 | 0 | 0 | 0 |
+| false edges in the hazard cases | 0 | 0 | 0 | 0 | 0 |
+| edges from a 75 uA overload | 1 | 1 | 1 | 1 | 0 |
+| delay of the 75 uA overload against 60 uA (ps) | at most 1000 | 54.5 | 29.3 | 44.7 | 945.5 |
+| delay shift of 6 uA after a cleared 60 uA shot (ps) | at most 200 | 7.2 | 37.9 | 0.8 | 162.1 |
+| delay shift from 2.5 and 5 uA of ambient light, across the window (ps) | at most 100 | 25.9 | 22.6 | 17.7 | 74.1 |
+| walk with 0 to 5 uA of ambient light, 6 and 60 uA (ps) | at most 200 | 37.4 | 50.5 | 46.7 | 149.5 |
+| wake shot on 5 uA of ambient light against settled (ps) | at most 100 | 0.8 | 4.5 | 0.5 | 95.5 |
+| timing comparator switching point over 30 samples (mV) | -2 to 6, sigma at most 1.5 | -1.65 to 4.12, sigma 1.33 | | | 0.35, 0.17 |
+| arming comparator trip point over 30 samples (mV) | 14 to 26, sigma at most 2 | 17.05 to 23.18, sigma 1.29 | | | 2.82, 0.71 |
+| controller on the channel: wrong reports | 0 | 0 | 0 | 0 | 0 |
+| controller on the channel: `clear` width (ns) | at least 100 | 120.1 | 120.2 | 120.1 | 20.1 |
+| controller on the channel: trigger after `clear` falls (ns) | at least 200 | 219.8 | 219.8 | 219.9 | 19.8 |
+| controller on the channel: pulse after `clear` falls (ns) | at least 200 | 298.2 | 298.0 | 298.3 | 98.0 |
 
-The timing comparator's fitted delay constant B is 1.63 ns*sqrt(mV/ns) at typical in that run, with
-t_dmin = 2.01 ns (`tcomp_ramp`). Since then its second and third pairs have been made smaller and its
-first pair 16/1 um. From the schematic, one bench and one corner at a time with `signoff sim
-signoff/ariel.toml BENCH --corner CORNER`, the comparator now gives:
+The timing comparator's fitted delay constant B is 0.92, 0.79 and 1.02 ns*sqrt(mV/ns) at tt, slow and fast,
+with t_dmin 1.38, 1.53 and 1.21 ns (the `model` bench's fit to the comparator's ramps).
 
-| figure | limit | tt | slow | fast |
-| --- | --- | --- | --- | --- |
-| B (ns*sqrt(mV/ns)), `tcomp_ramp` | | 0.921 | 0.793 | 1.009 |
-| t_dmin (ns), `tcomp_ramp` | | 1.378 | 1.528 | 1.213 |
-| U_off (mV), `tcomp_ramp` | 1 to 3 | 1.189 | 1.023 | 1.340 |
-| U_off / B, `tcomp_ramp` | 1.19 to 1.36 | 1.291 | 1.290 | 1.328 |
-| walk over 6 to 60 uA (ps), `channel` | at most 200 (50 at tt, stretch) | 29.3 | 143.6 | 43.9 |
-| lattice crossing walk (ps), `channel` | at most 40 | 13.8 | 120.0 | 24.1 |
-| switching point over 30 samples (mV), `comp_offset` | -2 to 6, sigma at most 1.5 | -1.65 to 4.12, sigma 1.33 | | |
-| walk across 30 mismatch samples, worst (ps), `detector_mc` | at most 1000 | 660 (sample 13) | | |
-
-The design steps and the other benches run after the change are in `doc/design_notes.rst` (Comparators).
-
-Two of the project's rows were changed or added after that run, and were run alone at tt with
-`signoff sim signoff/ariel.toml hazards --corner tt` and `... channel --corner tt`. The tail case of
-`hazards` (1.5 uA 1.2 us after 60 uA, with `clear` between) now counts its edge as false unless it lies
-within 2 ns of the 60 uA shot's delay in the same bench, and counts any edge after the faint pulse as
-false, so an edge missed at 60 uA and a false arm at 1.5 uA no longer pass as one correct edge. At tt the
-edge came 7 ps from that delay and `false_edges` stayed 0. The row `arming_margin` divides the 6 uA shot's
-first lobe at the comparator inputs (`cmp_p - cmp_n` in the detector) by the arming comparator's trip
-point, and must be at least 1.5. The `channel` bench finds the trip on the channel's own `acomp`, by
-bisection of operating points on equal and opposite DC currents into the comparator inputs, which set a
-differential across the coupling's resistors and are zero during the shots. At tt the lobe was 29.97 mV
-against a trip of 20.05 mV, a margin of 1.49, so the row is missed at tt. The lattice output's first lobe
-in the same shot is 34.7 mV. Slow and fast were not run.
-
-The `ambient` bench was extended after that run to place shots across the listen window. Beside the 6 and
-60 uA shots on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, it runs 6 uA on 0 and 5 uA of DC
-current 220 ns after `clear` falls, where the controller's trigger comes, and 700 ns after it. Each shot is
-compared with its twin without DC current at the same amplitude and the same time after `clear`, which the
-measurement reads from the record, and `shift_ps` is the largest change over every amplitude, DC level and
-time. `walk_ps` is the half spread at 209 ns, the only time with both amplitudes. The figures below come from
-`signoff sim signoff/ariel.toml ambient --corner tt`, then `slow`, then `fast`, on commit 4976fa1, with the
-preamplifier extracted and the other blocks from their schematics. A positive shift is a later edge with DC
-current.
-
-| shift from 5 uA of DC current (ps) | tt | slow | fast |
-| --- | --- | --- | --- |
-| 6 uA, 209 ns after `clear` | +8.1 | +2.7 | +14.7 |
-| 60 uA, 209 ns after `clear` | +25.9 | -23.3 | +17.1 |
-| 6 uA, 220 ns after `clear` (trigger) | +8.8 | +6.0 | +15.7 |
-| 6 uA, 700 ns after `clear` | +13.8 | +18.5 | +10.0 |
-
-The largest shift is still the 60 uA shot's at 209 ns, so the three rows read as the six-shot bench of commit
-147e244 gave them: `shift_ps` 25.9, 23.3 and 17.1 ps, `walk_ps` 33.7, 55.7 and 61.7 ps and `wake_shift_ps`
-1.9, 4.2 and 1.1 ps at tt, slow and fast. They differ from the CI run above, which predates the later
-changes to the post amplifier and the arming threshold. A 6 uA shot on 5 uA of DC current 2000 ns after
-`clear` falls, run by hand at slow on a copy of the bench, moved by +6.4 ps.
+The channel benches set `thr` 16 mV above `vcm`, the datasheet's setting, and the comparator benches
+(`tcomp_ramp`, `comp_offset`) 20 mV, because their rows hold the trip point's offset from the setting. The
+`ambient` bench times its 6 and 60 uA shots on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls,
+and 6 uA on 0 and 5 uA at 220 ns, where the controller's trigger comes, and at 700 ns. Each shot is
+compared with its twin without DC current at the same amplitude and time.
 
 The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
-setup and hold slack of 6.677 and 0.650 ns at slow and 10.527 and 0.160 ns at fast with a 5 % derate; no
-route violation. On the whole channel (`sequence`) it reported hit then miss at every corner.
+setup and hold slack of 7.020 and 0.620 ns at slow and 10.557 and 0.149 ns at fast with a 5 % derate; no
+route violation.
 
 Four faults are planted and caught in that run: the bias start-up device with its drain on the wrong net
-(`tests/faults/bias_startup_drain.patch`, caught by `bias_start`), a post amplifier degeneration resistor
-drawn 2.85 um wide instead of 1.41 um (`tests/faults/postamp_degeneration_width.patch`, caught by
-`postamp_gain`; it moves the model's walk at tt from 41.0 to 214.5 ps and its sigma_v from 0.344 to
-0.509 mV, as run by hand on a patched copy), the controller's second synchroniser flop fed from `out`
-directly (`tests/faults/synchroniser_bypass.patch`, caught by `logic_bench`), and a feedback resistor of
-the drawn core 3 um short (`tests/faults/short_feedback_resistor.patch`, caught by LVS).
+(`tests/faults/bias_startup_drain.patch`, caught by `bias_start`, which printed no start-up time), a post
+amplifier degeneration resistor drawn 2.85 um wide instead of 1.41 um
+(`tests/faults/postamp_degeneration_width.patch`, caught by `postamp_gain` at 1.91 to 2.12), the
+controller's second synchroniser flop fed from `out` directly (`tests/faults/synchroniser_bypass.patch`,
+caught by `logic_bench` with 57,557 failures), and a feedback resistor of the drawn core 3 um short
+(`tests/faults/short_feedback_resistor.patch`, caught by LVS). On a patched copy run by hand at tt (`signoff sim signoff/ariel.toml model --corner tt`), the post
+amplifier fault moves the model's walk from 28.6 to 245.9 ps and its sigma_v from 0.362 to 0.538 mV.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the controller's registers and
 timing, the electrical table of this run with min, typ and max for every row, the model, and the plots.
 
-Rows not met are listed with their figures in `signoff/pending`, which CI prints. The input-referred noise is out of reach with the specified post amplifier within 11 mW (the
-post amplifier's split tails give 8.8 pA/rtHz of it, the preamplifier 1.9), and the lattice crossing walk
-at slow is 128.8 ps against the project's 40 ps (120.0 ps with the smaller comparator pair). The stretch
-walk row at typical, missed at 61.0 ps in that run, is met at 29.3 ps since the comparator change. The
-crossed corners, run by hand, are recorded in `doc/design_notes.rst`.
+Rows not met are listed with their figures and runs in `signoff/pending`, which CI prints. The input-referred
+noise is out of reach with the specified post amplifier on 1.71 V within 11 mW: the post amplifier's split
+tails give 8.8 pA/rtHz of it and the preamplifier 1.9, and post amplifiers with one tail at the centre of
+each pair's degeneration were reviewed in three versions and one simulated, which closed the noise
+(2.42 to 3.58 pA/rtHz) but broke linearity (14.9 to 22.7 %), as `doc/design_notes.rst` records. The lattice
+crossing walk at slow is 40.6 ps against the project's 40 ps. The crossed corners, run by hand, are recorded
+in `doc/design_notes.rst` with their misses in `signoff/pending`.
 
 ## Model
 
@@ -188,38 +153,26 @@ noise counts only within the comparator's own bandwidth. The bench prints the co
 (`jitter_6ua_ns`). A first lobe of 20 sigma_v belongs to a pulse of about 1.4 uA, which never arms the
 channel.
 
-Figures of the `model` bench in the CI run of commit 2c9ecf9:
+Figures of the `model` bench in the CI run of commit 4f3f2de:
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| walk agreement with the transistors over six amplitudes (ps) | at most 100 | 22.3 | 38.8 | 47.7 |
-| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.554 | 0.726 | 0.458 |
-| model walk / transistor walk (ps) | | 41.0 / 61.0 | 193.9 / 178.2 | 50.6 / 79.3 |
-| input-referred noise, model / `.noise` (pA/rtHz) | | 8.93 / 8.99 | 8.51 / 8.55 | 9.45 / 9.55 |
-| rms noise at the comparator inputs (mV) | | 0.344 | 0.335 | 0.355 |
+| walk agreement with the transistors over six amplitudes (ps) | at most 100 | 7.7 | 18.9 | 22.8 |
+| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.636 | 0.789 | 0.558 |
+| jitter sigma of the 6 uA shot (ns) | | 0.147 | 0.152 | 0.158 |
+| model walk / transistor walk (ps) | | 28.6 / 29.3 | 66.5 / 69.1 | 29.5 / 44.2 |
+| input-referred noise, model / `.noise` (pA/rtHz) | | 8.97 / 9.04 | 8.60 / 8.64 | 9.48 / 9.58 |
+| noise terms: feedback resistors, input devices, post amplifier (pA/rtHz) | | 1.11, 1.08, 8.84 | 0.95, 0.79, 8.51 | 1.26, 1.41, 9.29 |
+| rms noise at the comparator inputs, sigma_v (mV) | | 0.362 | 0.353 | 0.376 |
+| timing comparator's input-referred noise (mV) | | 0.213 | 0.162 | 0.263 |
 
-These figures predate the comparator's noise term. Run alone at tt after it was added
-(`signoff sim signoff/ariel.toml model --corner tt`), the bench gave:
-
-| figure | tt |
-| --- | --- |
-| rms noise at the comparator inputs, sigma_v (mV) | 0.344 |
-| timing comparator's input-referred noise (mV) | 0.133 |
-| jitter sigma at an SNR of 20 (ns) | 0.594 (0.554 without the comparator) |
-| jitter sigma of the 6 uA shot, at 2.71 mV/ns (ns) | 0.136 (0.127 without the comparator) |
-| walk agreement with the transistors (ps) | 22.3 |
-
-In the same run, the comparator's devices referred to its inputs frequency by frequency and integrated to
-1 GHz give 0.46 mV, most of it the input pair's white noise far above the comparator's bandwidth.
-
-On a copy with the post amplifier fault applied by hand, `postamp_dc` gave a gain of 1.99, 2.10 and 1.92
-at tt, slow and fast.
+With the smaller timing comparator the comparator's own noise is a larger share than with the first one
+(0.133 mV at tt against sigma_v of 0.344 mV, run alone at tt before the comparator change).
 
 `make walk-sweep` and `make jitter` fit the model afresh at tt and write `doc/walk_sweep.csv` and
-`doc/jitter.csv` with their plots. At commit 38f7247 the model's walk over 55 amplitudes from 6 to 60 uA
-was 41.4 ps, against 41.0 ps over the six shot amplitudes. The jitter record in `doc/` was written before
-the comparator's noise term and reads about 7 % low. `make plots` draws the datasheet's plots into
-`doc/plots/` from fresh runs at tt.
+`doc/jitter.csv` with their plots. `make plots` draws the datasheet's plots into `doc/plots/` from fresh
+runs at tt. On the design of commit 4f3f2de the model's walk over 55 amplitudes from 6 to 60 uA was 28.6 ps,
+as over the six shot amplitudes.
 
 ## Use
 
@@ -409,42 +362,38 @@ by hand to a copy of the sources, it made `sh benches/logic/run.sh` report 57,55
 
 Each whole-channel shot is its own transient run from the operating point, with `clear` pulsed first and
 the pulse 210 ns after `clear` begins to fall (209 ns between their 50 % points), unless the table gives
-other times. The CPU times are user seconds of one `signoff sim` run at typical on this project's 8-core
-machine, taken one bench after another while two other simulations ran.
+other times. The CPU times are user seconds of one `signoff sim` run at typical of the design of commit
+4f3f2de on this project's 8-core machine, with four such runs going at once.
 
 | bench | what it runs | CPU at tt (s) |
 | --- | --- | --- |
-| `bias_start` | supply ramp and `en` step with the real consumers; every output must end in its window | 28.2 |
-| `preamp_ac` | `.ac` with photodiode, pads and post amplifier load; `.op` headroom from the device table | 10.1 |
-| `preamp_loop` | differential and common-mode loop gain, opened between `oap`/`oan` and `outp`/`outn` in the bench | 11.6 |
-| `noise` | `.noise` of preamplifier and post amplifier with the lattice as load, with each one's share | 9.4 |
-| `postamp_dc` | the extracted preamplifier with photodiode and pads drives the post amplifier: gain at 5 MHz with the lattice, linearity and headroom over a slow triangle of photodiode current (`ariel.linearity`), run at the corner and at 1.71 V, -40 C | 11.9 |
-| `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps | 15.9 |
-| `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 117.0 (30 samples) |
-| `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 106.8 |
-| `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 171.1 |
-| `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, 6 uA on 0 and 5 uA at 220 and 700 ns, and a wake shot on 5 uA | 220.7 |
-| `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 88.8 |
-| `power` | whole channel, `en` low then high | 11.9 |
-| `sequence` | `ariel_ctrl` in Icarus on the whole channel: a 20 uA shot and an empty window | 42.1 |
-| `detector_mc` | detector replaying the typical post amplifier pulses, one mismatch sample | 39.7 a sample (30 at tt) |
-| `logic` | controller testbench against its model, and reset test, in Icarus | 6.0 |
-| `flow` | controller through the OpenROAD flow, timed at slow and fast | 146.9 (NUM_CORES = 2) |
-| `model` | command bench: block simulations for the model, the model, and the six timed shots of the whole channel | 116.1 |
-| `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2 |
+| `bias_start` | supply ramp and `en` step with the real consumers; every output must end in its window | 38.3 |
+| `preamp_ac` | `.ac` with photodiode, pads and post amplifier load; `.op` headroom from the device table | 10.3 |
+| `preamp_loop` | differential and common-mode loop gain, opened between `oap`/`oan` and `outp`/`outn` in the bench | 13.8 |
+| `noise` | `.noise` of preamplifier and post amplifier with the lattice as load, with each one's share | 9.9 |
+| `postamp_dc` | the extracted preamplifier with photodiode and pads drives the post amplifier: gain at 5 MHz with the lattice, linearity and headroom over a slow triangle of photodiode current (`ariel.linearity`), run at the corner and at 1.71 V, -40 C | 31.1 (both runs) |
+| `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps, input capacitance | 22.3 |
+| `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 175.9 (30 samples) |
+| `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 138.6 |
+| `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 209.9 |
+| `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, 6 uA on 0 and 5 uA at 220 and 700 ns, and a wake shot on 5 uA | 155.8 |
+| `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 94.9 |
+| `power` | whole channel, `en` low then high | 16.8 |
+| `sequence` | `ariel_ctrl` in Icarus on the whole channel: a 20 uA shot and an empty window | 56.5 |
+| `detector_mc` | detector replaying the typical post amplifier pulses, 30 mismatch samples | 1565 (52 a sample), not timed again |
+| `logic` | controller testbench against its model, and reset test, in Icarus | 15.3 |
+| `flow` | controller through the OpenROAD flow, timed at slow and fast | 146.9 (NUM_CORES = 2), not timed again |
+| `model` | command bench: block simulations for the model, the comparator's noise, the model, and the six timed shots of the whole channel | 212.2 |
+| `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2, not timed again |
 
-The `ambient` figure was taken with its ten shots on a busier machine, where the same bench with its first
-six shots took 129.6 s (both `/usr/bin/time signoff sim signoff/ariel.toml ambient --corner tt`). The
-`channel` and `model` figures above predate the arming comparator's trip search and the comparator noise
-deck. Timed alone at tt on a copy of its netlist, the trip search (nine operating points of the whole
-channel) took 10.4 CPU seconds, and the comparator deck of the model 8.9 s.
+The `detector_mc` figure was taken on the comparator's branch while two other workers ran, and the `flow`
+and `preamp` figures are those of commit 2c9ecf9.
 
-A whole `.ci/run` took 65.8 CPU minutes (3,878 s user and 69 s system, 17.3 minutes of wall time on 8
-cores) for commit 2c9ecf9, timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of
-commit 978d44b, the first channel, which took 83.1 CPU minutes (20.0 minutes of wall time): a ratio of 0.79.
-Both ran from clean clones with an empty HOME and were started together. The older commit's run ends in
-SIGNOFF FAIL, because the lock now holds the drawn core's limits, which it lacks, but it runs every one of
-its benches.
+A whole `.ci/run` of commit 4f3f2de took 125.6 CPU minutes (7,441 s user and 93 s system, 32.2 minutes of
+wall time on 8 cores), timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of commit
+a938bcd, which took 118.0 CPU minutes (6,993 s user and 88 s system, 31.9 minutes of wall time): a ratio of
+1.06. Both ran from clean clones with an empty HOME and were started together, so each ran on about half of
+the machine.
 
 ### Controller on the channel
 
@@ -485,7 +434,7 @@ not run with the trigger.
 | `benches/` | ngspice testbenches, one deck a bench; `benches/model/` holds the decks that the model bench completes with its header and netlist, `benches/logic/` the controller's Icarus testbenches, and `benches/sequence_top.sv` the Icarus top of the `sequence` bench |
 | `rtl/` | the shot controller `ariel_ctrl` |
 | `flow/` | the controller's OpenROAD flow script, its configuration, SDC and timing script |
-| `ariel/` | measurement code (`measure.py`, `headroom.py`, `noise_split.py`, `sequence.py`), the pulse writer (`pulses.py`), the model (`model.py`), and the datasheet's table and plots (`datasheet.py`, `plots.py`) |
+| `ariel/` | measurement code (`measure.py`, `headroom.py`, `linearity.py`, `noise_split.py`, `sequence.py`), the pulse writer (`pulses.py`), the model (`model.py`), and the datasheet's table and plots (`datasheet.py`, `plots.py`) |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | `corners/` | the crossed corners, run by hand outside CI, and the typical-only configuration that fits the model for `make walk-sweep` and `make jitter` |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ariel.measure import MeasureError, read_waveforms
+from ariel.measure import MeasureError, read_waveforms, report
 
 SWING = 0.8
 # below this output the ratio measures the alignment of the two records rather than the amplifier; the
@@ -134,14 +134,7 @@ def main(argv):
     if not folder:
         print("SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
-    try:
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("linearity", lambda: measure(folder))
 
 
 if __name__ == "__main__":

@@ -468,6 +468,18 @@ def detector(folder, vdd):
 BENCHES = {"channel": channel, "wake": wake, "hazards": hazards, "detector": detector, "ambient": ambient}
 
 
+def report(tag, compute):
+    """Prints the figures of compute() as name = value lines; the exit status of a bench's post script."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m ariel.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
@@ -477,14 +489,7 @@ def main(argv):
     if not folder or not vdd:
         print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[1]](folder, float(vdd))
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure", lambda: BENCHES[argv[1]](folder, float(vdd)))
 
 
 if __name__ == "__main__":

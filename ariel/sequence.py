@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ariel.measure import MeasureError, crossings, pulse_starts, read_waveforms
+from ariel.measure import MeasureError, crossings, pulse_starts, read_waveforms, report
 
 RECORD = "sequence.txt"
 SIGNALS = ["i(vsense)", "v(out)", "v(en)", "v(clear)", "v(fire)", "v(done)", "v(hit)"]
@@ -113,14 +113,7 @@ def main(argv):
     if not folder or not vdd:
         print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
-    try:
-        figures = sequence(folder, float(vdd), [RESULTS[word] for word in argv[1:]])
-    except MeasureError as error:
-        print(f"sequence: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("sequence", lambda: sequence(folder, float(vdd), [RESULTS[word] for word in argv[1:]]))
 
 
 if __name__ == "__main__":

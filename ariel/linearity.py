@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ariel.measure import MeasureError, read_waveforms, report
+from ariel.measure import MeasureError, read_values, read_waveforms, report
 
 SWING = 0.8
 # below this output the ratio measures the alignment of the two records rather than the amplifier; the
@@ -22,25 +22,12 @@ SWING = 0.8
 SMALLEST = 0.01
 # the drive starts after this, so the samples before it give the levels at rest
 SETTLE = 100e-9
-LINE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 DEVICE = re.compile(r"^@m\.(\S+)\[vds\]$")
 
 
 def read_small_signal(path):
     """{'gain_mid': ...} from a `print` listing."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise MeasureError(f"{path}: not a number in {line.strip()!r}") from None
-    if "gain_mid" not in values:
-        raise MeasureError(f"{path}: no gain_mid")
+    values = read_values(path, ["gain_mid"])
     if not values["gain_mid"] > 0:
         raise MeasureError(f"{path}: gain_mid is {values['gain_mid']}")
     return values

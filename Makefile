@@ -29,20 +29,23 @@ build/deps.stamp: requirements.txt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# magic writes the generated device cells beside the top cell
-layout: build/layout/preamp.mag
+LAYOUTS := preamp
 
-build/layout/preamp.mag: layout/preamp.tcl
+# magic writes the generated device cells beside the top cells, named from their parameters, so the blocks
+# share them
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -s build/layout/preamp.gds || { cat build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s build/layout/$*.gds || { cat build/layout/$*.log; exit 1; }
 
-picture: doc/preamp_layout.png
+picture: $(LAYOUTS:%=doc/%_layout.png)
 
-doc/preamp_layout.png: build/layout/preamp.mag layout/picture.py
-	klayout -zz -r layout/picture.py -rd gds=build/layout/preamp.gds -rd png=$@
+doc/%_layout.png: build/layout/%.mag layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/layout/$*.gds -rd png=$@
 
-channel: netlist deps
+channel: netlist layout deps
 	signoff sim $(CONFIG) channel --corner tt
 	@cat build/signoff/ariel.sim.channel/spec/channel/tt/post.log
 

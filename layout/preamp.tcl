@@ -1,36 +1,8 @@
 # preamplifier core: the kit's device generators, placed in rows and wired through channels to net spines
 # run from the project root by make layout, in batch Magic with the kit's magicrc
 
-set out [file normalize build/layout]
-file mkdir $out
-cd $out
-snap internal
-cellname create preamp
-load preamp
-
-# coordinates are in um, 0.005 um grid
-proc u {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# one generated cell for each parameter set
-array set made {}
-proc generated {device args} {
-    global made
-    set key "$device $args"
-    if {![info exists made($key)]} {
-        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
-    }
-    return $made($key)
-}
-
-proc place {name cell x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent [u $x] [u $y]
-    identify $name
-}
+source layout/primitives.tcl
+begin_cell preamp
 
 # wiring layers and sizes
 set track_pitch 0.8
@@ -38,23 +10,6 @@ set track_width 0.4
 set stub_width 0.3
 set spine_pitch 1.0
 set spine_width 0.4
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
 
 # a stub is a vertical wire from a terminal to its net's track in the channel above (north) or below (south)
 set stubs {}
@@ -440,7 +395,5 @@ foreach net {vdd vss inp inn outp outn oap oan ib pd} {
     port make
 }
 
-select top cell
-writeall force
-gds write preamp.gds
+end_cell preamp
 quit -noprompt

@@ -300,65 +300,10 @@ Late 60 uA shot at ff, 1.89 V, 85 C, res and cap high, seen here
    1206 ps (lattice crossing 1165 ps). The cause was the preamplifier's output source, which was widened
    (Preamplifier section), and the walk there is now 53.7 ps.
 
-Noise of the tail sources (open)
-   The post amplifier's input-referred noise is about 52 nV/rtHz at 10 MHz against the 10 nV/rtHz budget,
-   because each split tail's noise reaches the output differentially through the degeneration resistor.
-   Tail degeneration (about 30 nV/rtHz), common-mode load steering (about 22 nV/rtHz) and resistor tails
-   (about 26 nV/rtHz) each broke the gain, linearity or headroom rows. With the first stage's gain held to
-   0.7 by headroom, the floor is estimated at 17 to 20 nV/rtHz on 3.2 mW even with noiseless tails, so the
-   input noise row needs a change of architecture. It stays pending.
-
-   A tail's noise referred to the input is about 2 v_p / x (sqrt(8kT gamma / (I V_ov))) for a peak input
-   v_p per side and a signal fraction x of the tail current I at full swing. At a fixed swing fraction
-   more current does not help, because the resistors must scale down with it. What is left within the
-   rows is a larger tail area against flicker noise and a larger tail overdrive against thermal noise,
-   and both cost tail headroom. The ``noise`` bench now prints the post amplifier's own share beside
-   the preamplifier's. Figures in pA/rtHz at tt, slow and fast, with the post amplifier's share in
-   parentheses at tt:
-
-   ===============================================  ==================  ==================================
-   circuit                                          input noise         other rows
-   ===============================================  ==================  ==================================
-   drawable devices, old sizing                     8.69, 8.24, 9.20    crossed headroom down to -78 mV
-                                                    (8.45)
-   crossed-corner sizing (the cell)                 8.90, 8.51, 9.39    as in the table above
-                                                    (8.68)
-   same, tails of 10/2 um fingers (area x 4)        8.36, 7.61, 9.02    locked rows held (headroom 36.5,
-                                                    (8.13)              31.9 and 33.3 mV), but crossed
-                                                                        headroom fell to -0.4 mV at
-                                                                        ff_hot_low, 5.4 mV at fs and
-                                                                        17.4 mV at ss_hot
-   ===============================================  ==================  ==================================
-
-   The larger tails were not kept, because they undo the crossed-corner headroom. Active power of the
-   whole channel at tt is 8.01 mW with the cell as it is. A lower output bandwidth at fast was not
-   tried.
-
-Noise breakdown of the split-tail circuit
-   This breakdown was taken on the first-cut sizing. The ``noise`` deck was rerun with each post amplifier device's integrated output noise referred like
-   ``input_noise_pa``. The figures below are in pA/rtHz. The residual is everything outside the post
-   amplifier, mostly the preamplifier.
-
-   ============================  =====  =====  =====
-   contribution                  tt     slow   fast
-   ============================  =====  =====  =====
-   first-pair tails mt1a, mt1b   6.70   6.60   6.85
-   second-pair tails             3.56   3.39   3.70
-   first loads rl1a, rl1b        1.53   1.31   1.71
-   rs2                           1.26   1.07   1.42
-   rs1                           1.22   1.05   1.36
-   second pair m2a, m2b          1.08   0.94   1.22
-   second loads rl2a, rl2b       0.95   0.79   1.08
-   first pair m1a, m1b           0.47   0.36   0.55
-   lattice resistors             0.29   0.24   0.33
-   residual                      2.12   1.67   2.59
-   total                         8.36   7.97   8.78
-   ============================  =====  =====  =====
-
-   Without the tails the post amplifier alone still gives 2.79 pA/rtHz at tt, so the present resistor
-   levels cannot meet the row. At the post amplifier input, 1 nV/rtHz of white noise reads 0.152, 0.145 and
-   0.162 pA/rtHz at tt, slow and fast. With the fast residual of 2.59 pA/rtHz the post amplifier may add at
-   most 9.2 nV/rtHz there.
+Noise of the tail sources (out of reach)
+   Each split tail's noise reaches the output differentially through the degeneration, and the post
+   amplifier gives about 8.8 of the channel's 9 pA/rtHz. The kept circuit, its variants, its noise
+   breakdown and the power that the row would need are recorded in ``doc/attempts/noise_split_tails.rst``.
 
 Linearity at the preamplifier's own common mode
    ``postamp_dc`` drove the post amplifier from an ideal 1.1 V common mode behind 300 ohm, while the
@@ -401,43 +346,11 @@ Linearity at the preamplifier's own common mode
    second stage's compression does not hold where the transistors and the resistors move apart.
 
 Centre-tapped degeneration (out of reach at 1.71 V)
-   One tail at the centre of each pair's degeneration makes the tail's noise common mode, but the
-   degeneration then carries I R / 2 of DC. A pair whose output swings dV per side at a swing fraction
-   x needs about V_tail + I R (1 + x) / 2 + V_ds,min + dV (1 + 1 / x) of supply, with I R / 2 about
-   v_in / (2 x). For the second stage (0.4 V per side) this is more than 1.71 V for any x below about
-   0.8, and at x = 0.87 the kit's second pair compresses 9 to 11 % at 0.8 V out. Three plans were
-   reviewed from the specification and the plan alone, and one was simulated (Design review, Review of
-   the centre-tapped post amplifier plans):
-
-   =====================================================  ==========================================
-   attempt                                                outcome
-   =====================================================  ==========================================
-   DC-coupled, lvt pairs, lvt followers between stages,   no room for the first tail: kit lvt Vgs is
-   diode-connected expansion pair                         0.64 V at 0.45 mA (ss, -40 C), so the
-                                                          centre node sits at 0.03 V under 1.07 V;
-                                                          the expansion pair saturates within 0.2 V
-   AC-coupled input and interstage (20 pF, 2 MOhm         simulated on transistors (scratch netlist,
-   res_high_po to replica references, equalize gates),    extracted preamplifier): noise 2.99, 2.42
-   lvt pairs, 0.9 and 0.8 mA tails                        and 3.58 pA/rtHz at tt, slow and fast;
-                                                          linearity error 22.7 and 14.9 % at tt and
-                                                          slow at 1.71 V, -40 C, and 0.8 V not reached
-                                                          at fast; a pseudo-resistor in place of the
-                                                          2 MOhm left the coupled nodes at gmin's level
-   DC-coupled, native nfet_03v3_nvt first pair, nfet_01v8 no level between the stages keeps both pairs
-   second pair, degenerated expansion pair                saturated at 4 of 5 corners; the second
-                                                          pair's 9 to 11 % compression is beyond what
-                                                          the expansion pair can take back without
-                                                          cutting the output swing
-   =====================================================  ==========================================
-
-   The simulated attempt shows where the noise goes once the tails are common mode: at fast the second
-   pair (0.91 pA/rtHz each), its loads (0.78), the first loads (0.71), R2 (0.70 body, 0.69 head) and the
-   interstage coupling resistors (0.67) all reach the input through a first-stage gain of 0.55. With
-   split tails the noise is about 2 v_p / x sqrt(8 kT gamma / (I V_ov)) per tail, so at the headroom
-   that 1.71 V leaves it falls only as the square root of the tail current: bringing the post
-   amplifier's 8.8 pA/rtHz to the 1.9 pA/rtHz that the row leaves beside the preamplifier at fast takes
-   about 20 times the 2.9 mW. The input noise row therefore stays pending as out of reach with the
-   specified post amplifier on 1.71 V within 11 mW, with its best figure 8.99, 8.55 and 9.55 pA/rtHz.
+   One tail at the centre of each pair's degeneration makes the tail's noise common mode but puts DC in
+   the degeneration, and at 1.71 V neither stage fits below a swing fraction of about 0.6 to 0.8, where
+   the pairs compress far beyond 2 %. The AC-coupled version, simulated, is recorded in
+   ``doc/attempts/noise_centre_tapped_ac.rst`` and the two DC-coupled versions, reviewed, in
+   ``doc/attempts/noise_centre_tapped_dc.rst``. The input noise row stays pending as out of reach.
 
 Timing comparator and arming comparator
 ---------------------------------------

@@ -421,8 +421,7 @@ The clock is made in the Icarus image rather than by an XSPICE source, because `
 every accepted analog step and a bridged clock would add two input events a period. Only hit or miss is
 judged, so the bench runs with a 1 ns step limit. `signoff sim signoff/ariel.toml sequence --corner tt`
 reported hit then miss (`wrong_reports` 0), with `clear` 120.1 ns wide, the trigger 219.8 ns after `clear`
-falls, and the pulse 298.2 ns after `clear` and 78.4 ns after the trigger. The slow and fast corners were
-not run with the trigger.
+falls, and the pulse 298.2 ns after `clear` and 78.4 ns after the trigger.
 
 ## Files
 

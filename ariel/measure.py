@@ -20,6 +20,10 @@ TAIL_TOLERANCE = 2e-9
 # places its shots 10 ns or more apart
 TWIN_SPREAD = 1e-9
 
+# the arming comparator has no hysteresis, so its trip on the way up and on the way down of the bench's
+# triangle differ by its delay on the ramp alone (0.26 mV in 16.7 mV at slow)
+TRIP_SPREAD = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -188,13 +192,39 @@ def read_values(path, names):
 
 
 def arming_trip(path):
-    """Differential input (mV) at which the arming comparator switches, from the bench's bisection."""
-    values = read_values(path, ["arming_inside", "arming_trip_mv"])
-    if values["arming_inside"] != 1:
-        raise MeasureError(f"{path}: the arming comparator does not switch within the bisection's range")
-    if not values["arming_trip_mv"] > 0:
-        raise MeasureError(f"{path}: arming trip of {values['arming_trip_mv']:g} mV")
-    return values["arming_trip_mv"]
+    """Differential input (mV) at which the arming comparator switches, from the bench's slow triangle.
+
+    arm must rise once on the way up and fall once on the way down; the trip is the mean of the
+    comparator inputs at the two edges, which cancels the comparator's delay on the ramp."""
+    waves = read_waveforms(path, ["v(vdd)", "v(xdut.xdetector.arm)", "cmp"])
+    time, arm, cmp = waves["time"], waves["v(xdut.xdetector.arm)"], waves["cmp"]
+    half = np.median(waves["v(vdd)"]) / 2
+    if arm[0] >= half or arm[-1] >= half:
+        raise MeasureError(f"{path}: arm is high at an end of the triangle")
+    top = time[np.argmax(cmp)]
+    rising = crossings(time, arm, half, rising=True)
+    falling = crossings(time, arm, half, rising=False)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"{path}: arm rises {len(rising)} and falls {len(falling)} times, not once each")
+    if not rising[0] < top < falling[0]:
+        raise MeasureError(f"{path}: arm does not rise on the way up and fall on the way down")
+    up, down = np.interp([rising[0], falling[0]], time, cmp) * 1e3
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"{path}: arm switches at {up:.3g} and {down:.3g} mV")
+    if abs(up - down) > TRIP_SPREAD * (up + down) / 2:
+        raise MeasureError(f"{path}: arm switches at {up:.3g} mV up and {down:.3g} mV down")
+    print(f"arming trip {up:.3f} mV rising, {down:.3f} mV falling")
+    return (up + down) / 2
+
+
+def converged(path):
+    """Fails where ngspice's log shows an operating point reached only through its transient fallback."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such simulator log")
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if "Transient op started" in line:
+            raise MeasureError(f"{path}:{number}: an operating point converged only through the transient fallback")
 
 
 def channel(folder, vdd):
@@ -228,8 +258,9 @@ def channel(folder, vdd):
     else:
         print("walk_ps not computed: a timed shot gave no single edge")
 
+    converged(folder / "run.log")
     faintest, lobe = min(lobes)
-    trip = arming_trip(folder / "arming_trip.txt")
+    trip = arming_trip(folder / "arming_ramp")
     print(f"first lobe of the {faintest * 1e6:.2f} uA shot at the comparator inputs: {lobe * 1e3:.2f} mV")
     figures.update({"lobe_mv": lobe * 1e3, "arming_trip_mv": trip, "lobe_margin": lobe * 1e3 / trip})
     return figures

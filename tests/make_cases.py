@@ -65,9 +65,27 @@ def comparator_inputs(crossing, amp, sign=1.0):
             (crossing + 30e-9, -1.2 * peak), (crossing + 300e-9, 0.0)]
 
 
-def trip_record(path, inside="1.000000e+00", trip="2.100000e+01"):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"arming_inside = {inside}\narming_trip_mv = {trip}\n")
+def ramp_record(path, up=21.2e-3, down=20.8e-3, peak=40e-3, arm=None):
+    """The arming bench's triangle: the comparator inputs rise from 0 at 0.5 us to peak at 4.5 us and fall
+    back by 8.5 us; arm rises where they pass up and falls where they pass down, unless given."""
+    rise = 0.5e-6 + 4e-6 * up / peak
+    fall = 8.5e-6 - 4e-6 * down / peak
+    if arm is None:
+        arm = step(rise)[:-1] + [(rise + 0.1e-9, VDD), (fall - 0.1e-9, VDD), (fall + 0.1e-9, 0.0)]
+    write(path, ["v(vdd)", "v(xdut.xdetector.arm)", "cmp"],
+          [[(0.0, VDD)], arm, [(0.0, 0.0), (0.5e-6, 0.0), (4.5e-6, peak), (8.5e-6, 0.0)]], end=9e-6)
+
+
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+FALLBACK_LOG = """Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
 
 
 def channel_set(folder, delays):
@@ -80,7 +98,8 @@ def channel_set(folder, delays):
     write(folder / "quiet_1.5u.txt", names,
           [pulse(PULSE_START, 1.5e-6), step(590e-9, high=0.0), step(590e-9, high=0.0),
            lattice(PULSE_START + 54e-9, 1.5e-6), comparator_inputs(PULSE_START + 54e-9, 1.5e-6)])
-    trip_record(folder / "arming_trip.txt")
+    ramp_record(folder / "arming_ramp")
+    (folder / "run.log").write_text(HEADER + CLEAN_LOG)
 
 
 def wake_set(folder, shots, settled=55.2):
@@ -326,11 +345,24 @@ def main():
     write(CASES / "swapped_inputs" / "timed_6u.txt", ["i(vsense)", "v(out)", "v(armed)", "lattice", "cmp"],
           [pulse(PULSE_START, 6e-6), step(PULSE_START + 55.3e-9), step(PULSE_START + 10e-9),
            lattice(PULSE_START + 54e-9, 6e-6), comparator_inputs(PULSE_START + 54e-9, 6e-6, sign=-1.0)])
-    trip_record(CASES / "arming_trip" / "garbled.txt", trip="2.1000q0e+01")
-    trip_record(CASES / "arming_trip" / "outside.txt", inside="0.000000e+00")
-    trip_record(CASES / "arming_trip" / "negative.txt", trip="-2.100000e+01")
-    trip_record(CASES / "arming_trip" / "nan.txt", trip="nan")
-    (CASES / "arming_trip" / "missing.txt").write_text("arming_inside = 1.000000e+00\n")
+    trips = CASES / "arming_trip"
+    ramp_record(trips / "never", arm=step(9.5e-6))
+    edges = [1.5e-6, 1.8e-6, 2.7e-6, 6.6e-6]
+    arm = [(0.0, 0.0)]
+    for index, edge in enumerate(edges):
+        low, high = (0.0, VDD) if index % 2 == 0 else (VDD, 0.0)
+        arm += [(edge - 0.1e-9, low), (edge + 0.1e-9, high)]
+    ramp_record(trips / "twice", arm=arm)
+    ramp_record(trips / "high_at_start", arm=[(0.0, VDD), (9e-6, VDD)])
+    ramp_record(trips / "lagging", up=21e-3, down=15e-3)
+    ramp_record(trips / "swapped", peak=-40e-3, arm=[(0.0, 0.0), (4.5e-6, 0.0), (4.6e-6, VDD), (9e-6, VDD)])
+    ramp_record(trips / "garbled")
+    lines = (trips / "garbled").read_text().splitlines(keepends=True)
+    lines[40] = lines[40].replace("e-", "q-", 1)
+    (trips / "garbled").write_text("".join(lines))
+    (trips / "fallback.log").write_text(HEADER + FALLBACK_LOG)
+    for stale in ["garbled.txt", "outside.txt", "negative.txt", "nan.txt", "missing.txt"]:
+        (trips / stale).unlink(missing_ok=True)
 
     names = ["i(vsense)", "v(out)", "v(armed)", "lattice"]
     write(CASES / "truncated" / "timed_6u.txt", names,

@@ -311,14 +311,36 @@ def test_record_without_comparator_inputs_fails(tmp_path):
         measure.channel(folder, VDD)
 
 
-@pytest.mark.parametrize("name, message", [("garbled", ":2: not a number"), ("outside", "does not switch"),
-                                           ("negative", "trip of -21 mV"), ("nan", "arming_trip_mv is nan"),
-                                           ("missing", "no arming_trip_mv"), ("absent", "no such file")])
-def test_broken_arming_trip_fails(tmp_path, name, message):
+def test_arming_trip_from_both_edges_of_the_triangle():
+    # arm rises at 21.2 mV and falls at 20.8 mV
+    assert measure.arming_trip(CASES / "channel_faint_slow" / "arming_ramp") == pytest.approx(21.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [("garbled", ":41: not a number"), ("never", "rises 0 and falls 0"),
+                                           ("twice", "rises 2 and falls 2"), ("high_at_start", "high at an end"),
+                                           ("lagging", "21 mV up and 15 mV down"),
+                                           ("swapped", "high at an end"), ("absent", "no such waveform file")])
+def test_broken_arming_triangle_fails(tmp_path, name, message):
     folder = tmp_path / "channel"
     shutil.copytree(CASES / "channel_faint_slow", folder)
-    (folder / "arming_trip.txt").unlink()
+    (folder / "arming_ramp").unlink()
     if name != "absent":
-        shutil.copy(CASES / "arming_trip" / f"{name}.txt", folder / "arming_trip.txt")
+        shutil.copy(CASES / "arming_trip" / name, folder / "arming_ramp")
     with pytest.raises(measure.MeasureError, match=message):
+        measure.channel(folder, VDD)
+
+
+def test_operating_point_from_the_transient_fallback_fails(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    shutil.copy(CASES / "arming_trip" / "fallback.log", folder / "run.log")
+    with pytest.raises(measure.MeasureError, match=r"run.log:4: an operating point converged only through"):
+        measure.channel(folder, VDD)
+
+
+def test_channel_without_its_simulator_log_fails(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "channel_faint_slow", folder)
+    (folder / "run.log").unlink()
+    with pytest.raises(measure.MeasureError, match="no such simulator log"):
         measure.channel(folder, VDD)

@@ -17,6 +17,8 @@ import numpy as np
 from ariel.measure import MeasureError, read_values, read_waveforms, report
 
 SWING = 0.8
+# the post amplifier's real peak: 60 uA on 5 uA of ambient current at slow
+HEADROOM_SWING = 0.9
 # below this output the ratio measures the alignment of the two records rather than the amplifier; the
 # large-signal gain there tends to the small-signal gain
 SMALLEST = 0.01
@@ -87,8 +89,11 @@ def linearity(time, vin, vout, gain, swing=SWING):
     return float(deviation[worst]), float(vout[inside][worst])
 
 
-def headroom(time, vout, waves, names, swing=SWING):
-    """(least Vds - Vdsat in V, device, output there) over the samples with outputs up to swing."""
+def headroom(time, vout, waves, names, swing=HEADROOM_SWING):
+    """(least Vds - Vdsat in V, device, output there) over the samples with outputs up to swing, which
+    the record must reach on both sides."""
+    if not (vout.max() >= swing and vout.min() <= -swing):
+        raise MeasureError(f"the output spans {vout.min():.3f} to {vout.max():.3f} V, not +-{swing} V")
     inside = (np.abs(vout) <= swing) & (time >= time[0] + SETTLE)
     least = None
     for name in names:

@@ -9,11 +9,11 @@ xbias vdd 0 pd ib_pre ib_post ib_tcomp ib_acomp vcm bias
 xmtcomp ib_tcomp ib_tcomp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmacomp ib_acomp ib_acomp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* photodiode, pads and esd; a slow triangle takes the post amplifier past 0.8 V of either sign
+* photodiode, pads and esd; a slow triangle takes the post amplifier past 0.9 V of either sign at every corner
 cdiode inp inn 2p
 cpadp inp 0 1p
 cpadn inn 0 1p
-iphoto inn inp pwl(0 0 100n 0 2.1u 80u 6.1u -80u 8.1u 0) ac 1
+iphoto inn inp pwl(0 0 100n 0 2.6u 100u 7.6u -100u 10.1u 0) ac 1
 
 xpre vdd 0 inp inn prep pren prep pren ib_pre pd preamp
 xpost vdd 0 prep pren postp postn ib_post pd postamp
@@ -27,7 +27,7 @@ ccmpn cmpn 0 30f
 ac lin 1 5meg 5meg
 let gain = mag((v(postp) - v(postn)) / (v(prep) - v(pren)))
 echo "gain = $&gain"
-ac lin 1 125k 125k
+ac lin 1 100k 100k
 let gain_mid = mag((v(postp) - v(postn)) / (v(prep) - v(pren)))
 print gain_mid > small_signal.txt
 
@@ -46,7 +46,7 @@ save @m.xpost.xmt2b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt2b.msky130_fd_pr__
 save @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vdsat]
-tran 1n 8.2u 0 2n
+tran 2.5n 10.2u 0 5n
 let vin = v(prep) - v(pren)
 let vout = v(postp) - v(postn)
 wrdata linearity vin vout @m.xpost.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpost.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpost.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpost.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpost.xmt1a.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmt1b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt1b.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmt2a.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmt2b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vdsat] @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vdsat]

@@ -138,6 +138,18 @@ is 31.4, 36.7 and 26.5 mV at tt, slow and fast against a trip point of 16.1, 16.
 its margin of 1.5 at fast, where the lattice's resistors and capacitors are low. Below 14 mV the 1.5 uA
 shot's lobe, about a quarter of the 6 uA lobe (9.2 mV at slow), comes within 1.5 times of the trip point.
 
+The arming comparator compares the differential at its inputs with ``thr - vcm``, so ``thr`` must be made
+from ``vcm``. ``vcm`` is 0.61 vdd, made by a res_high_po divider in the bias cell with a source resistance of
+about 14 kOhm (nominal sheet resistance). A divider from ``vdd`` to ``vcm``, with R_top to ``vdd`` and
+R_bottom to ``vcm``, gives ``thr - vcm`` = 0.39 vdd R_bottom / (R_top + R_bottom), which is 16 mV at 1.8 V
+for a ratio of 0.0228 (for example 23 kOhm and 990 kOhm). Supply ripple then moves the threshold by
+0.0089 of the ripple, 0.9 mV for 100 mV. Keep the divider's current below 1 uA, so that it moves ``vcm`` by
+less than 15 mV, and filter ``thr`` to ``vcm`` rather than to ``vss``. A ``thr`` referred to ``vss`` (a fixed
+voltage 16 mV above the nominal ``vcm``) moves the threshold by 0.61 of any supply ripple, and one referred
+to ``vdd`` by 0.39, because ``vcm`` follows vdd: 10 mV of ripple is then a threshold error of 6.1 or
+3.9 mV, which leaves the 14 to 16.5 mV window. The channel's testbenches make ``thr`` as an ideal copy of
+``vcm`` plus 16 mV behind 1 kOhm, so the divider itself is not simulated.
+
 Note that the coupling holds about 7 % of each pulse's peak and releases it with a 0.5 us time constant.
 ``clear`` empties it, so the next ``clear`` must come at least 1 us after a pulse. The charge injected by
 the equalize gates needs about 200 ns after ``clear`` falls to die away where ambient light is present: a

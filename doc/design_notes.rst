@@ -345,6 +345,60 @@ Linearity at the preamplifier's own common mode
    and they stay listed in ``signoff/pending``. The balance of the first stage's expansion against the
    second stage's compression does not hold where the transistors and the resistors move apart.
 
+Linearity at each corner's own supply and temperature (open)
+   The linearity row is taken at 1.71 V and -40 C, where the cell was balanced. At each locked corner's
+   own supply and temperature the error was 2.36 % at tt and 3.77 % at fast (0.995 % at slow), all of it
+   compression at the top of the swing. Saving the first stage's output in a scratch copy of
+   ``postamp_dc`` split the error by stage: the second stage compresses by about 4.4 % at 0.8 V out at
+   every temperature, because its pair runs near weak inversion (Vgs 0.73 V against Vth 0.74 V at tt,
+   301 uA, gm 6.3 mS) at a swing fraction of about 0.7, so the low side's 1/gm grows to the size of its
+   half of the degeneration. The first stage expands, because its low-side tail nears triode at the swing
+   end, by about 3.6 % at -40 C and only 0.5 % at 85 C, since the lvt pair's Vgs falls with temperature
+   and lifts the tails out of triode. The balance therefore holds only cold.
+
+   One attempt was made to hold 2 % at every corner's own conditions, on scratch copies of the cell at
+   commit c1b3884 (``signoff sim signoff/ariel.toml postamp_dc --corner tt,fast,slow``, with the 80 uA
+   triangle and the 0.8 V headroom window of that commit). Errors are at tt, fast and slow (own), then at
+   1.71 V and -40 C at tt and fast; headroom is the least at the three corners.
+
+   =======================================  =====================  ===============  =========================
+   change                                   own corners (%)        1.71 V, -40 C    headroom (mV)
+                                                                   (%)
+   =======================================  =====================  ===============  =========================
+   none (the cell)                          2.36, 3.77, 0.995      0.57, 1.30       82.7, 65.6, 41.0
+   second loads 9.5 um, degeneration        4.08, 11.1, 0.99       0.38, 0.98       -13.8, -65.5, 42.5
+   5.1 um (20 % more load drop, lower
+   swing fraction)
+   second pair 480/0.35 um, 48 fingers      2.34, 3.75, 0.97       0.56, 1.29       84.5, 56.7, 42.2
+   (lower 1/gm)
+   second degeneration 5.66 um and first    5.64, 11.7, 4.10       1.22, 1.11       -52.4, -105.4, -34.8
+   loads 6.87 um (gain moved into the
+   first stage)
+   =======================================  =====================  ===============  =========================
+
+   A lower swing fraction needs more load drop, which takes the second pair out of saturation at 85 C,
+   where its source sits highest. A wider second pair barely changes its gm, because it is already near
+   weak inversion. Moving gain into the first stage lowers the second stage's input level and leaves no
+   room for either pair. The cell was kept as it was. The row ``postamp_linearity_own`` holds the
+   corner-own figure and is listed in ``signoff/pending``; the datasheet gives the corner-own figures
+   beside the row's.
+
+Headroom to the real peak and across mismatch (open)
+   A 60 uA shot on 5 uA of ambient current peaks near 0.9 V at the post amplifier's output at slow, so the
+   headroom row is judged over a 0.9 V window instead of 0.8 V. The 80 uA triangle reached only 0.853 V
+   at fast, so it now runs to 100 uA at the same 40 uA/us slope (10.1 us), with the small-signal
+   reference at its 100 kHz fundamental, and a 5 ns step limit instead of 2 ns, which halves the bench's
+   CPU time (8.6 s a run at tt). The linearity figures moved by up to 0.15 % with the longer triangle
+   (2.36 to 2.29 % at tt own, 1.30 to 1.15 % at fast, 1.71 V, -40 C), because the error is taken against a
+   small-signal gain, which the lattice and coupling load differently at the two fundamentals.
+
+   Over 0.9 V the first tail keeps 14.6 mV at slow and the second pair is 8.4 mV into triode at fast
+   (37.0 mV at tt), against the project's 25 mV. Fast's own peak is lower, because its resistors are low,
+   but the row holds 0.9 V at every corner. Thirty mismatch samples at tt, 1.71 V and -40 C, with
+   mismatch in the post amplifier and in the extracted preamplifier that drives it, gave a linearity error of 0.35 to 2.86 % (6 of 30 above 2 %) and
+   headroom of 2.8 to 30.7 mV (25 of 30 below 25 mV, the nominal being 17.2 mV there). These rows stay in
+   ``signoff/pending`` with their figures (``signoff sim signoff/ariel.toml postamp_dc --corner tt``).
+
 Centre-tapped degeneration (out of reach at 1.71 V)
    One tail at the centre of each pair's degeneration makes the tail's noise common mode but puts DC in
    the degeneration, and at 1.71 V neither stage fits below a swing fraction of about 0.6 to 0.8, where

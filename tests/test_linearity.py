@@ -83,9 +83,15 @@ def test_short_swing_fails(tmp_path):
 @pytest.mark.parametrize("margins, device", [((0.02, 0.05), "xpost.xm2a"), ((0.05, 0.02), "xpost.xm1b")])
 def test_least_headroom_in_either_order(tmp_path, margins, device, capsys):
     figures = linearity.measure(record(tmp_path, margins=margins))
-    # each margin shrinks by 0.2 x 0.8 V at its own end of the swing
-    assert figures["headroom_mv"] == pytest.approx(1000 * (min(margins) - 0.16), abs=0.5)
+    # each margin shrinks by 0.2 x 0.9 V at its own end of the headroom window
+    assert figures["headroom_mv"] == pytest.approx(1000 * (min(margins) - 0.18), abs=0.5)
     assert device in capsys.readouterr().out
+
+
+def test_swing_short_of_the_headroom_window_fails(tmp_path):
+    # 0.875 V out covers the linearity swing but not the 0.9 V peak that headroom is judged to
+    with pytest.raises(MeasureError, match="not \\+-0.9 V"):
+        linearity.measure(record(tmp_path, peak=0.7))
 
 
 def test_missing_small_signal_fails(tmp_path):

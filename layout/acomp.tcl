@@ -29,8 +29,8 @@ proc wire {layer width args} {
     }
 }
 
-# via stacks from metal1 up to metal3 or metal4
-# the metal3 pads are long enough for the minimum area
+# via stacks from metal1 to metal3 and from metal2 to metal4; their metal3 pads are long enough for
+# the minimum area
 proc via13 {x y} { via1 $x $y; via2 $x $y; rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}] }
 proc via24 {x y} { via2 $x $y; via3 $x $y; rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}] }
 
@@ -49,6 +49,7 @@ proc mos {name kind model wf l nf contacts gate even odd x y} {
     set params [list w $wf l $l nf $nf guard 0]
     if {$contacts eq "top"} { lappend params botc 0 }
     if {$contacts eq "bottom"} { lappend params topc 0 }
+    # with contacts on one side only, the generator centres the cell and not the diffusion
     set shift [expr {([poly_reach $kind] - 0.13) / 2.0}]
     set cy $y
     if {$contacts eq "top"} { set cy [expr {$y + $shift}] }
@@ -527,8 +528,8 @@ wire metal2 0.3 $za_x $track(s2,za) $za_x [dict get $unit(M15) top]
 wire metal2 0.3 $zb_x $track(s2,zb) $zb_x [dict get $unit(M14) top]
 gate_via M15 top $za_x metal2
 gate_via M14 top $zb_x metal2
-lassign [pad r34 4 1] ax za_pad
-lassign [pad r34 3 1] ax zb_pad
+set za_pad [lindex [pad r34 4 1] 1]
+set zb_pad [lindex [pad r34 3 1] 1]
 land s2 za 6.6
 land s2 zb 7.4
 via13 6.6 $za_pad
@@ -629,13 +630,14 @@ wire metal4 0.4 $pdb_x $pdb_y $x $pdb_y
 via3 $x $pdb_y
 riser $x [gate_via M28 bottom $x] $pdb_y
 
+# drops of one net closer than the metal3 spacing share a pad on their track
+set shared [dict create o4 [list $o4_x [col M19 1]] out [list [col M24 1] [col M25 1]]]
 foreach net [array names channel_span] {
     lassign $channel_span($net) low high
     set ty [dict get $channel $net]
-    foreach {a b} [list $o4_x [col M19 1] [col M24 1] [col M25 1]] {
-        if {$net eq [expr {$a == $o4_x ? "o4" : "out"}]} {
-            rect metal3 [expr {min($a, $b) - 0.2}] [expr {$ty - 0.2}] [expr {max($a, $b) + 0.2}] [expr {$ty + 0.2}]
-        }
+    if {[dict exists $shared $net]} {
+        lassign [dict get $shared $net] a b
+        rect metal3 [expr {min($a, $b) - 0.2}] [expr {$ty - 0.2}] [expr {max($a, $b) + 0.2}] [expr {$ty + 0.2}]
     }
     rect metal2 [expr {$low - 0.2}] [expr {$ty - 0.16}] [expr {$high + 0.2}] [expr {$ty + 0.16}]
 }
@@ -653,7 +655,7 @@ wire metal2 0.3 $ax $ay $ax 31.68
 via1 $ax $ay
 via1 $ax 31.68
 set vdd_y 36.9
-lassign [pad r34 2 1] ax y
+set y [lindex [pad r34 2 1] 1]
 via13 8.3 $y
 via3 8.3 $vdd_y
 riser 8.3 $y $vdd_y

@@ -433,5 +433,75 @@ None was kept.
    * - V5
      - No mismatch run on the post amplifier's headroom or linearity.
      - minor
-     - Not built.
-     - None.
+     - Built as F6 below.
+     - ``postamp_linearity_mismatch``, ``postamp_headroom_mismatch``.
+
+Review of the channel with the post amplifier at its real drive
+---------------------------------------------------------------
+
+The channel with the post amplifier driven by the preamplifier and the smaller timing comparator was run
+again on a clean clone with an empty HOME, at the seven crossed corners and on the hold-out cases, and its
+changed cells, benches, controller and records were read. The noise row was accepted as out of reach, and
+its three attempts are recorded under ``doc/attempts/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Two of the nine operating points of the arming-trip bisection at slow converged only through
+       ngspice's transient fallback, which the bisection could not tell from a converged point.
+     - minor
+     - The trip is taken from a slow triangle of current into the comparator inputs (0 to 100 nA and back
+       over 8 us), as the mean of the differentials where ``arm`` rises and falls. The channel's post
+       script fails where the run's log shows any operating point reached through the fallback.
+     - ``channel.lobe_margin`` (row ``arming_margin``) at every corner; ``tests/test_measure.py``
+       (triangle records that never switch, switch twice, start high, lag, are swapped or garbled, and a
+       log with a fallback).
+   * - F2
+     - Post amplifier linearity at each corner's own supply and temperature was 2.36 % at tt and 3.77 %
+       at fast, and the headroom window stopped at 0.8 V while a 60 uA shot on 5 uA of ambient current
+       peaks near 0.9 V at slow.
+     - major
+     - One attempt to hold 2 % at every corner's own conditions (more load drop, a wider second pair, gain
+       moved into the first stage) broke headroom or made the error worse, and the cell was kept (design
+       notes, Linearity at each corner's own supply and temperature). The headroom row is judged over
+       0.9 V, and the triangle runs to 100 uA so that every corner reaches it.
+     - ``postamp_dc`` rows ``postamp_linearity_own`` and ``postamp_headroom`` (both pending with their
+       figures); corner-own figures in the datasheet.
+   * - F3
+     - The design notes' crossed-corner table of the whole channel came from an older commit.
+     - minor
+     - Replaced by a run of the commit with the drawn detector at all seven crossed corners.
+     - Design notes, Crossed corners (the table names its run).
+   * - F4
+     - The README said that the ``sequence`` bench was not run with the trigger at slow and fast, which CI
+       does.
+     - minor
+     - Sentence removed.
+     - README.
+   * - F5
+     - The datasheet did not say how ``thr`` must be made, and a ``thr`` referred to a supply rail sees
+       about 0.6 of any supply ripple as threshold error.
+     - minor
+     - The datasheet gives a divider from ``vdd`` to ``vcm`` and the threshold error of each way of making
+       ``thr`` under ripple.
+     - Datasheet, Operation.
+   * - F6
+     - No mismatch run of the post amplifier's linearity and headroom (V5).
+     - minor
+     - Two 30-sample rows on ``postamp_dc`` at tt, 1.71 V and -40 C, with mismatch in the post amplifier
+       and in the extracted preamplifier. Both miss and are pending with their figures.
+     - ``postamp_linearity_mismatch``, ``postamp_headroom_mismatch``.
+   * - F7
+     - ``make channel`` on a fresh clone stopped at once, because it did not draw the layout that it
+       simulates.
+     - major
+     - ``make channel`` draws every layout, and ``.ci/run`` runs it on the fresh clone before anything
+       else is built.
+     - ``.ci/run``.

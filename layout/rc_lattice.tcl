@@ -17,10 +17,11 @@ set plate_y [expr {$unit / 2.0 + 0.2}]
 set top_left [expr {-$unit / 2.0 - 0.53}]
 set top_right [expr {$unit / 2.0 - 0.93}]
 set top_y [expr {$unit / 2.0 - 0.2}]
-set strap_y [expr {$unit / 2.0 + 0.14}]
 set cap_pitch_x [expr {2 * $plate_x + $cap_gap}]
 set cap_pitch_y [expr {2 * $plate_y + $cap_gap}]
 
+# Magic draws via4 as the cut with its metal4 enclosure, 1.18 um square; a via4 of the cut's 0.8 um
+# connects nothing
 proc via4 {x y} {
     rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]

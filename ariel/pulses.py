@@ -20,17 +20,20 @@ TARGET = ROOT / "tests" / "cases" / "detector_pulses.spice"
 CONFIG = ROOT / "signoff" / "ariel.toml"
 AMPLITUDES = ["6u", "9.5u", "15u", "24u", "38u", "60u"]
 CELLS = ["bias", "preamp", "postamp", "rc_lattice", "ac_couple", "tcomp", "acomp", "arm_gate", "wake_timer"]
-LEVELS = ["spice/detector.spice", "spice/ariel_channel.spice", "benches/channel_stimulus.inc", "layout/preamp.tcl"]
+LEVELS = ["spice/detector.spice", "spice/ariel_channel.spice", "benches/channel_stimulus.inc", "layout/primitives.tcl"]
 STEP = 0.25e-9
 STOP = 640e-9
 
 
 def netlist_files(root=ROOT):
-    return [root / "build" / "xschem" / f"{cell}.spice" for cell in CELLS] + [root / level for level in LEVELS]
+    """The cells' netlists, the levels above them and every layout script, since the drawn cells are
+    simulated from their extraction."""
+    files = [root / "build" / "xschem" / f"{cell}.spice" for cell in CELLS] + [root / level for level in LEVELS]
+    return files + [path for path in sorted((root / "layout").glob("*.tcl")) if path not in files]
 
 
 def netlist_hash(root=ROOT):
-    """sha256 over the netlists and layout script the pulses come from, without xschem's path comments."""
+    """sha256 over the netlists and layout scripts the pulses come from, without xschem's path comments."""
     digest = hashlib.sha256()
     for path in netlist_files(root):
         if not path.is_file():

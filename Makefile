@@ -29,7 +29,7 @@ build/deps.stamp: requirements.txt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUTS := preamp
+LAYOUTS := preamp tcomp
 
 # magic writes the generated device cells beside the top cells, named from their parameters, so the blocks
 # share them

@@ -23,30 +23,30 @@ C {devices/lab_pin.sym} 440 -400 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 480 -430 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l8 lab=vdd}
 T {biases m3 of the vgs reference} 500 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=M3 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=M3 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -430 0 0 {name=l9 lab=cx}
 C {devices/lab_pin.sym} 700 -400 0 0 {name=l10 lab=cb}
 C {devices/lab_pin.sym} 740 -370 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 740 -400 0 0 {name=l12 lab=vss}
-T {vgs reference, wide for weak inversion} 760 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -400 0 0 {name=M4 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {vgs reference, wide for weak inversion, 8 fingers of 5 um} 760 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -400 0 0 {name=M4 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l13 lab=cy}
 C {devices/lab_pin.sym} 960 -400 0 0 {name=l14 lab=cx}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l15 lab=cb}
 C {devices/lab_pin.sym} 1000 -400 0 0 {name=l16 lab=vss}
 T {lvt follower keeps cy headroom at 1.71 v} 1020 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 -400 0 0 {name=R1 W=0.69 L=116 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 -400 0 0 {name=R1a W=0.69 L=28.15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 -430 0 0 {name=l17 lab=cb}
-C {devices/lab_pin.sym} 1240 -370 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 1240 -370 0 0 {name=l18 lab=r1x}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l19 lab=vss}
-T {55 kohm, vgs / r1 is 10 ua within 6 % at tt, slow and fast} 1280 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M5 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {r1a to r1d in series: 55 kohm, vgs / r1 is 10 ua within 6 % at tt, slow and fast; four 28.15 um segments for a compact row, as long as one 116 um strip with its two heads} 1280 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M5 L=2 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l20 lab=cy}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l21 lab=cy}
 C {devices/lab_pin.sym} 1520 -430 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l23 lab=vdd}
 T {carries vgs / r1} 1540 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -180 0 0 {name=M6 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -180 0 0 {name=M6 L=2 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l24 lab=nb}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l25 lab=cy}
 C {devices/lab_pin.sym} 220 -210 0 0 {name=l26 lab=vdd}
@@ -76,40 +76,40 @@ C {devices/lab_pin.sym} 1220 -180 0 0 {name=l41 lab=nb}
 C {devices/lab_pin.sym} 1260 -150 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1260 -180 0 0 {name=l43 lab=vss}
 T {80 ua, o3 slews on it at the timing edge} 1280 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=M11 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=M11a L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -210 0 0 {name=l44 lab=o1n}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l45 lab=inp}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l46 lab=t1}
 C {devices/lab_pin.sym} 1520 -180 0 0 {name=l47 lab=vss}
-T {16 um2: 1.1 mv offset sigma, each um2 adds 6 ff on the inputs} 1540 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M12 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {m11a and m11b, 16 um2: 1.1 mv offset sigma, each um2 adds 6 ff on the inputs; halves in abba order with m12 about a common centre} 1540 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M12a L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 10 0 0 {name=l48 lab=o1p}
 C {devices/lab_pin.sym} 180 40 0 0 {name=l49 lab=inn}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l50 lab=t1}
 C {devices/lab_pin.sym} 220 40 0 0 {name=l51 lab=vss}
-T {matches m11} 240 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 40 0 0 {name=R2 W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 10 0 0 {name=l52 lab=vdd}
+T {m12a and m12b match m11} 240 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 40 0 0 {name=R2a W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 10 0 0 {name=l52 lab=r2m}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l53 lab=o1n}
 C {devices/lab_pin.sym} 440 40 0 0 {name=l54 lab=vss}
-T {12.5 kohm, its pole at o1 sets most of b} 500 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3 W=1.41 L=52.83 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 10 0 0 {name=l55 lab=vdd}
+T {r2a and r2b in series, 12.0 kohm, its pole at o1 sets most of b; two segments interleaved with r3, each shortened so that the pair with its extra head keeps the value of one 52 um strip} 500 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3a W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 10 0 0 {name=l55 lab=r3m}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l56 lab=o1p}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l57 lab=vss}
-T {1.6 % above r2: u_off = 0.016 i / gm of m11, 1.3 b at tt, slow and fast} 760 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M33 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {r3a and r3b, 1.6 % above r2: u_off = 0.016 i / gm of m11, 1.3 b at tt, slow and fast; each segment carries half of the difference, so r3 and r2 share one centre and the same heads} 760 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M33a L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=l58 lab=o1p}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l59 lab=inp}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l60 lab=o1p}
 C {devices/lab_pin.sym} 1000 40 0 0 {name=l61 lab=vss}
-T {half of m11, source on drain, cancels its gate-drain charge on the input} 1020 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M34 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {m33a and m33b, half of m11, source on drain, cancels its gate-drain charge on the input; halves beside the pair in the same abba order} 1020 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M34a L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 10 0 0 {name=l62 lab=o1n}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l63 lab=inn}
 C {devices/lab_pin.sym} 1260 70 0 0 {name=l64 lab=o1n}
 C {devices/lab_pin.sym} 1260 40 0 0 {name=l65 lab=vss}
-T {matches m33} 1280 80 0 0 0.2 0.2 {}
+T {m34a and m34b match m33} 1280 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=M13 L=0.3 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 10 0 0 {name=l66 lab=o2n}
 C {devices/lab_pin.sym} 1480 40 0 0 {name=l67 lab=o1p}
@@ -122,16 +122,16 @@ C {devices/lab_pin.sym} 180 260 0 0 {name=l71 lab=o1n}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l72 lab=t2}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l73 lab=vss}
 T {matches m13} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 260 0 0 {name=R4 W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 230 0 0 {name=l74 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 460 260 0 0 {name=R4a W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 230 0 0 {name=l74 lab=r4m}
 C {devices/lab_pin.sym} 460 290 0 0 {name=l75 lab=o2n}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l76 lab=vss}
-T {12.5 kohm, 0.5 v drop keeps the next pair saturated at slow} 500 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R5 W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 230 0 0 {name=l77 lab=vdd}
+T {r4a and r4b, 12.0 kohm, 0.5 v drop keeps the next pair saturated at slow; segments as r2} 500 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R5a W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 230 0 0 {name=l77 lab=r5m}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l78 lab=o2p}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l79 lab=vss}
-T {matches r4} 760 300 0 0 0.2 0.2 {}
+T {r5a and r5b match r4, interleaved with it} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M15 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l80 lab=mir}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l81 lab=o2p}
@@ -162,12 +162,12 @@ C {devices/lab_pin.sym} 440 480 0 0 {name=l97 lab=o3}
 C {devices/lab_pin.sym} 480 450 0 0 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 480 480 0 0 {name=l99 lab=vdd}
 T {half of m17 against half its current, so it trips at the o3 balance} 500 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=M20 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=M20 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 450 0 0 {name=l100 lab=o4}
 C {devices/lab_pin.sym} 700 480 0 0 {name=l101 lab=nb}
 C {devices/lab_pin.sym} 740 510 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 740 480 0 0 {name=l103 lab=vss}
-T {20 ua sink, 2 units of m7} 760 520 0 0 0.2 0.2 {}
+T {20 ua sink, 2 units of m7, one finger so that its drain and source leave on one side} 760 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 480 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 450 0 0 {name=l104 lab=o5}
 C {devices/lab_pin.sym} 960 480 0 0 {name=l105 lab=o4}
@@ -240,35 +240,62 @@ C {devices/lab_pin.sym} 700 920 0 0 {name=l149 lab=pd}
 C {devices/lab_pin.sym} 740 950 0 0 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 740 920 0 0 {name=l151 lab=vss}
 T {out low in power-down: parking it high gave a rising edge that clocked out when en fell in a shot} 760 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 980 920 0 0 {name=Cw1 m=1 value=3f}
-C {devices/lab_pin.sym} 980 890 0 0 {name=l152 lab=o1n}
-C {devices/lab_pin.sym} 980 950 0 0 {name=l153 lab=vss}
-T {wire estimate} 1020 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1240 920 0 0 {name=Cw2 m=1 value=3f}
-C {devices/lab_pin.sym} 1240 890 0 0 {name=l154 lab=o1p}
-C {devices/lab_pin.sym} 1240 950 0 0 {name=l155 lab=vss}
-T {wire estimate} 1280 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 920 0 0 {name=Cw3 m=1 value=3f}
-C {devices/lab_pin.sym} 1500 890 0 0 {name=l156 lab=o2n}
-C {devices/lab_pin.sym} 1500 950 0 0 {name=l157 lab=vss}
-T {wire estimate} 1540 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1140 0 0 {name=Cw4 m=1 value=3f}
-C {devices/lab_pin.sym} 200 1110 0 0 {name=l158 lab=o2p}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l159 lab=vss}
-T {wire estimate} 240 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 1140 0 0 {name=Cw5 m=1 value=3f}
-C {devices/lab_pin.sym} 460 1110 0 0 {name=l160 lab=o3}
-C {devices/lab_pin.sym} 460 1170 0 0 {name=l161 lab=vss}
-T {wire estimate} 500 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 1140 0 0 {name=Cw6 m=1 value=2f}
-C {devices/lab_pin.sym} 720 1110 0 0 {name=l162 lab=o4}
-C {devices/lab_pin.sym} 720 1170 0 0 {name=l163 lab=vss}
-T {wire estimate} 760 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 980 1140 0 0 {name=Cw7 m=1 value=2f}
-C {devices/lab_pin.sym} 980 1110 0 0 {name=l164 lab=o5}
-C {devices/lab_pin.sym} 980 1170 0 0 {name=l165 lab=vss}
-T {wire estimate} 1020 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1240 1140 0 0 {name=Cw8 m=1 value=2f}
-C {devices/lab_pin.sym} 1240 1110 0 0 {name=l166 lab=cx}
-C {devices/lab_pin.sym} 1240 1170 0 0 {name=l167 lab=vss}
-T {wire estimate} 1280 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 920 0 0 {name=M11b L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 890 0 0 {name=l200 lab=o1n}
+C {devices/lab_pin.sym} 960 920 0 0 {name=l201 lab=inp}
+C {devices/lab_pin.sym} 1000 950 0 0 {name=l202 lab=t1}
+C {devices/lab_pin.sym} 1000 920 0 0 {name=l203 lab=vss}
+T {second half of m11} 1020 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 920 0 0 {name=M12b L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 890 0 0 {name=l204 lab=o1p}
+C {devices/lab_pin.sym} 1220 920 0 0 {name=l205 lab=inn}
+C {devices/lab_pin.sym} 1260 950 0 0 {name=l206 lab=t1}
+C {devices/lab_pin.sym} 1260 920 0 0 {name=l207 lab=vss}
+T {second half of m12} 1280 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 920 0 0 {name=M33b L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 890 0 0 {name=l208 lab=o1p}
+C {devices/lab_pin.sym} 1480 920 0 0 {name=l209 lab=inp}
+C {devices/lab_pin.sym} 1520 950 0 0 {name=l210 lab=o1p}
+C {devices/lab_pin.sym} 1520 920 0 0 {name=l211 lab=vss}
+T {second half of m33} 1540 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1140 0 0 {name=M34b L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1110 0 0 {name=l212 lab=o1n}
+C {devices/lab_pin.sym} 180 1140 0 0 {name=l213 lab=inn}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l214 lab=o1n}
+C {devices/lab_pin.sym} 220 1140 0 0 {name=l215 lab=vss}
+T {second half of m34} 240 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 1140 0 0 {name=R2b W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 1110 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 460 1170 0 0 {name=l217 lab=r2m}
+C {devices/lab_pin.sym} 440 1140 0 0 {name=l218 lab=vss}
+T {second segment of r2} 500 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 1140 0 0 {name=R3b W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 1110 0 0 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l221 lab=r3m}
+C {devices/lab_pin.sym} 700 1140 0 0 {name=l222 lab=vss}
+T {second segment of r3} 760 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 980 1140 0 0 {name=R4b W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 980 1110 0 0 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 980 1170 0 0 {name=l225 lab=r4m}
+C {devices/lab_pin.sym} 960 1140 0 0 {name=l226 lab=vss}
+T {second segment of r4} 1020 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 1140 0 0 {name=R5b W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 1110 0 0 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 1240 1170 0 0 {name=l229 lab=r5m}
+C {devices/lab_pin.sym} 1220 1140 0 0 {name=l230 lab=vss}
+T {second segment of r5} 1280 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1140 0 0 {name=R1b W=0.69 L=28.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 1110 0 0 {name=l232 lab=r1x}
+C {devices/lab_pin.sym} 1500 1170 0 0 {name=l233 lab=r1y}
+C {devices/lab_pin.sym} 1480 1140 0 0 {name=l234 lab=vss}
+T {second segment of r1} 1540 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1360 0 0 {name=R1c W=0.69 L=28.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1330 0 0 {name=l236 lab=r1y}
+C {devices/lab_pin.sym} 200 1390 0 0 {name=l237 lab=r1z}
+C {devices/lab_pin.sym} 180 1360 0 0 {name=l238 lab=vss}
+T {third segment of r1} 240 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 1360 0 0 {name=R1d W=0.69 L=28.15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 1330 0 0 {name=l240 lab=r1z}
+C {devices/lab_pin.sym} 460 1390 0 0 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 440 1360 0 0 {name=l242 lab=vss}
+T {fourth segment of r1} 500 1400 0 0 0.2 0.2 {}

@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 460 10 0 0 {name=l52 lab=r2m}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l53 lab=o1n}
 C {devices/lab_pin.sym} 440 40 0 0 {name=l54 lab=vss}
 T {r2a and r2b in series, 12.0 kohm, its pole at o1 sets most of b; two segments interleaved with r3, each shortened so that the pair with its extra head keeps the value of one 52 um strip} 500 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3a W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3a W=1.41 L=25.905 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 10 0 0 {name=l55 lab=r3m}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l56 lab=o1p}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l57 lab=vss}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 460 1110 0 0 {name=l216 lab=vdd}
 C {devices/lab_pin.sym} 460 1170 0 0 {name=l217 lab=r2m}
 C {devices/lab_pin.sym} 440 1140 0 0 {name=l218 lab=vss}
 T {second segment of r2} 500 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1140 0 0 {name=R3b W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 1140 0 0 {name=R3b W=1.41 L=25.905 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 1110 0 0 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 720 1170 0 0 {name=l221 lab=r3m}
 C {devices/lab_pin.sym} 700 1140 0 0 {name=l222 lab=vss}

@@ -5,8 +5,8 @@
 source layout/primitives.tcl
 begin_cell tcomp
 
-set track_pitch 0.8
-set track_width 0.4
+set track_pitch 1.2
+set track_width 0.3
 set gap 0.5
 set slot_pitch 0.5
 set stripe_pitch(1.41) 1.89
@@ -33,16 +33,19 @@ row s {
 # first pair and neutralising devices, both in ABBA order
 row s {
     {mos Mdummy1 nfet_01v8 4 1 1 vss vss vss {t t t}}
-    {mos M33a nfet_01v8 2 0.15 2 inp o1p o1p {s n n}}
     {mos M11a nfet_01v8 4 1 2 inp t1 o1n {s s n}}
     {mos M12a nfet_01v8 4 1 2 inn t1 o1p {s s n}}
+    {mos M33a nfet_01v8 2 0.15 2 inp o1p o1p {s n n}}
     {mos M34a nfet_01v8 2 0.15 2 inn o1n o1n {s n n}}
     {mos M34b nfet_01v8 2 0.15 2 inn o1n o1n {s n n}}
+    {mos M33b nfet_01v8 2 0.15 2 inp o1p o1p {s n n}}
     {mos M12b nfet_01v8 4 1 2 inn t1 o1p {s s n}}
     {mos M11b nfet_01v8 4 1 2 inp t1 o1n {s s n}}
-    {mos M33b nfet_01v8 2 0.15 2 inp o1p o1p {s n n}}
     {mos Mdummy2 nfet_01v8 4 1 1 vss vss vss {t t t}}
 }
+
+# the tail of the second pair runs between the first stage outputs, which keeps them apart
+set order(2) {o1n t2 o1p}
 
 # second pair about its loads; each load is two series segments, interleaved ABBA between dummies
 row n {
@@ -50,8 +53,8 @@ row n {
     {array R23 res_high_po_1p41 1.41 {
         {Rdummy1 25.385 rail rail}
         {R2a 25.385 r2m o1n/s}
-        {R3a 25.8 r3m o1p/s}
-        {R3b 25.8 r3m vdd/n}
+        {R3a 25.905 o1p/s r3m}
+        {R3b 25.905 vdd/n r3m}
         {R2b 25.385 r2m vdd/n}
         {Rdummy2 25.385 rail rail}
     }}
@@ -60,41 +63,41 @@ row n {
 
 # third pair about the second stage's loads
 row n {
-    {mos M15 nfet_01v8 2 0.15 2 o2p t3 mir {s s n}}
+    {mos M16 nfet_01v8 2 0.15 2 o2n t3 o3 {s s n}}
     {array R45 res_high_po_1p41 1.41 {
         {Rdummy3 25.385 rail rail}
-        {R4a 25.385 r4m o2n/s}
+        {R4a 25.385 o2n/s r4m}
         {R5a 25.385 r5m o2p/s}
         {R5b 25.385 r5m vdd/n}
-        {R4b 25.385 r4m vdd/n}
+        {R4b 25.385 vdd/n r4m}
         {Rdummy4 25.385 rail rail}
     }}
-    {mos M16 nfet_01v8 2 0.15 2 o2n t3 o3 {s s n}}
+    {mos M15 nfet_01v8 2 0.15 2 o2p t3 mir {s s n}}
 }
 
 # mirror, centred over the third pair, and the output's pull-ups
 row n {
-    {mos M17 pfet_01v8 2 0.3 12 mir vdd mir {s t s}}
-    {mos M18 pfet_01v8 2 0.3 12 mir vdd o3 {s t s}}
-    {mos M31 pfet_01v8 0.42 0.15 1 pdb vdd o3 {n t s}}
-    {mos M19 pfet_01v8 2 0.3 6 o3 vdd o4 {s t s}}
-    {mos M22 pfet_01v8 2 0.15 1 o4 vdd o5 {n t n}}
     {mos M24 pfet_01v8 4 0.15 1 o5 vdd out {n t n}}
+    {mos M22 pfet_01v8 2 0.15 1 o4 vdd o5 {n t n}}
+    {mos M19 pfet_01v8 2 0.3 6 o3 vdd o4 {s t s}}
+    {mos M31 pfet_01v8 0.42 0.15 1 pdb vdd o3 {n t s}}
+    {mos M18 pfet_01v8 2 0.3 12 mir vdd o3 {s t s}}
+    {mos M17 pfet_01v8 2 0.3 12 mir vdd mir {s t s}}
 }
-set centred(4) {M17 M18}
+set centred(4) {M18 M17}
 
 # bias and power-down pull-downs, output pull-downs at the far end
 row s {
-    {mos M3 nfet_01v8 5 0.5 8 cb vss cx {n t n}}
-    {mos M4 nfet_01v8_lvt 4 0.5 4 cx cb cy {n s n}}
-    {mos M7 nfet_01v8 2 1 1 nb vss nb {n t n}}
-    {mos M28 nfet_01v8 0.42 0.15 1 pd vss cx {n t n}}
-    {mos M30 nfet_01v8 0.42 0.15 1 pd vss nb {n t n}}
-    {mos M25 nfet_01v8 0.42 0.15 1 pd vss pdb {n t n}}
-    {mos M32 nfet_01v8 0.42 0.15 1 pd vss o4 {n t s}}
-    {mos M20 nfet_01v8 4 1 1 nb vss o4 {n t s}}
-    {mos M21 nfet_01v8 1 0.15 1 o4 vss o5 {s t s}}
     {mos M23 nfet_01v8 2 0.15 1 o5 vss out {s t s}}
+    {mos M21 nfet_01v8 1 0.15 1 o4 vss o5 {s t s}}
+    {mos M20 nfet_01v8 4 1 1 nb vss o4 {n t s}}
+    {mos M32 nfet_01v8 0.42 0.15 1 pd vss o4 {n t s}}
+    {mos M25 nfet_01v8 0.42 0.15 1 pd vss pdb {n t n}}
+    {mos M30 nfet_01v8 0.42 0.15 1 pd vss nb {n t n}}
+    {mos M28 nfet_01v8 0.42 0.15 1 pd vss cx {n t n}}
+    {mos M7 nfet_01v8 2 1 1 nb vss nb {n t n}}
+    {mos M4 nfet_01v8_lvt 4 0.5 4 cx cb cy {n s n}}
+    {mos M3 nfet_01v8 5 0.5 8 cb vss cx {n t n}}
 }
 
 # bias pull-ups
@@ -218,7 +221,8 @@ set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
     lappend channel_y $y
     lassign [lindex $channel_nets $c] below above
-    set y [expr {$y + 0.8 * ([llength [lsort -unique [concat $below $above]]] + 1)}]
+    set count [llength [lsort -unique [concat $below $above]]]
+    set y [expr {$y + ($count ? 1.6 + ($count - 1) * $track_pitch : 0.8)}]
     if {$c < $nrows} {
         lappend row_bottom $y
         set y [expr {$y + [lindex [lindex $plans $c] 1]}]
@@ -450,8 +454,13 @@ for {set c 0} {$c <= $nrows} {incr c} {
         if {$next eq ""} { error "channel $c: no track order for [join $shared {, }]" }
         lappend placed $next
     }
+    set nets [concat $lower $placed $upper]
+    if {[info exists order($c)]} {
+        if {[lsort $order($c)] ne [lsort $nets]} { error "channel $c holds $nets" }
+        set nets $order($c)
+    }
     set ty [expr {[lindex $channel_y $c] + 0.8}]
-    foreach net [concat $lower $placed $upper] {
+    foreach net $nets {
         dict set track_y $c $net $ty
         set ty [expr {$ty + $track_pitch}]
     }

@@ -5,8 +5,9 @@
 source layout/primitives.tcl
 begin_cell tcomp
 
-set track_pitch 1.2
-set track_width 0.3
+set track_pitch 0.8
+set wide_pitch 1.2
+set track_width 0.4
 set gap 0.5
 set slot_pitch 0.5
 set stripe_pitch(1.41) 1.89
@@ -44,8 +45,14 @@ row s {
     {mos Mdummy2 nfet_01v8 4 1 1 vss vss vss {t t t}}
 }
 
-# the tail of the second pair runs between the first stage outputs, which keeps them apart
+# the tail of the second pair runs between the first stage outputs, which keeps them apart; the channels
+# of both stages' outputs have a wider pitch
 set order(2) {o1n t2 o1p}
+set wide_channels {2 3}
+proc pitch_of {c} {
+    global wide_channels wide_pitch track_pitch
+    return [expr {$c in $wide_channels ? $wide_pitch : $track_pitch}]
+}
 
 # second pair about its loads; each load is two series segments, interleaved ABBA between dummies
 row n {
@@ -222,7 +229,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channel_y $y
     lassign [lindex $channel_nets $c] below above
     set count [llength [lsort -unique [concat $below $above]]]
-    set y [expr {$y + ($count ? 1.6 + ($count - 1) * $track_pitch : 0.8)}]
+    set y [expr {$y + ($count ? 1.6 + ($count - 1) * [pitch_of $c] : 0.8)}]
     if {$c < $nrows} {
         lappend row_bottom $y
         set y [expr {$y + [lindex [lindex $plans $c] 1]}]
@@ -462,7 +469,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set ty [expr {[lindex $channel_y $c] + 0.8}]
     foreach net $nets {
         dict set track_y $c $net $ty
-        set ty [expr {$ty + $track_pitch}]
+        set ty [expr {$ty + [pitch_of $c]}]
     }
 }
 
@@ -541,6 +548,9 @@ dict for {c nets} $spans {
             via2 $strap_x($net) [dict get $track_y $c $net]
         }
         set ty [dict get $track_y $c $net]
+        set middle [expr {($low + $high) / 2.0}]
+        set low [expr {min($low, $middle - 0.1)}]
+        set high [expr {max($high, $middle + 0.1)}]
         rect metal3 [expr {$low - 0.3}] [expr {$ty - $track_width / 2.0}] [expr {$high + 0.3}] [expr {$ty + $track_width / 2.0}]
     }
 }

@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_high_po.sym} 1240 -400 0 0 {name=R1a W=0.69 L=28.15 model=re
 C {devices/lab_pin.sym} 1240 -430 0 0 {name=l17 lab=cb}
 C {devices/lab_pin.sym} 1240 -370 0 0 {name=l18 lab=r1x}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l19 lab=vss}
-T {r1a to r1d in series: 55 kohm, vgs / r1 is 10 ua within 6 % at tt, slow and fast; four 28.15 um segments for a compact row, as long as one 116 um strip with its two heads} 1280 -360 0 0 0.2 0.2 {}
+T {r1a to r1d in series, 55 kohm: vgs / r1 is 10 ua within 6 % at tt, slow and fast; four segments in one row, shortened to the value of one 116 um strip} 1280 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M5 L=2 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l20 lab=cy}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l21 lab=cy}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1520 -210 0 0 {name=l44 lab=o1n}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l45 lab=inp}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l46 lab=t1}
 C {devices/lab_pin.sym} 1520 -180 0 0 {name=l47 lab=vss}
-T {m11a and m11b, 16 um2: 1.1 mv offset sigma, each um2 adds 6 ff on the inputs; halves in abba order with m12 about a common centre} 1540 -140 0 0 0.2 0.2 {}
+T {with m11b 16 um2: 1.1 mv offset sigma, each um2 adds 6 ff on the inputs; halves abba with m12} 1540 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M12a L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 10 0 0 {name=l48 lab=o1p}
 C {devices/lab_pin.sym} 180 40 0 0 {name=l49 lab=inn}
@@ -92,18 +92,18 @@ C {sky130_fd_pr/res_high_po.sym} 460 40 0 0 {name=R2a W=1.41 L=25.385 model=res_
 C {devices/lab_pin.sym} 460 10 0 0 {name=l52 lab=r2m}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l53 lab=o1n}
 C {devices/lab_pin.sym} 440 40 0 0 {name=l54 lab=vss}
-T {r2a and r2b in series, 12.0 kohm, its pole at o1 sets most of b; two segments interleaved with r3, each shortened so that the pair with its extra head keeps the value of one 52 um strip} 500 80 0 0 0.2 0.2 {}
+T {with r2b 12.0 kohm, its pole at o1 sets most of b; segments abba with r3, shortened for the extra head} 500 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=R3a W=1.41 L=25.905 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 10 0 0 {name=l55 lab=r3m}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l56 lab=o1p}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l57 lab=vss}
-T {r3a and r3b, 1.6 % above r2: u_off = 0.016 i / gm of m11, 1.3 b at tt, slow and fast; each segment carries half of the difference, so r3 and r2 share one centre and the same heads} 760 80 0 0 0.2 0.2 {}
+T {with r3b 2.0 % above r2: u_off = 0.02 i / gm of m11, 1.3 b with the drawn wiring; each segment takes half of the difference} 760 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M33a L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=l58 lab=o1p}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l59 lab=inp}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l60 lab=o1p}
 C {devices/lab_pin.sym} 1000 40 0 0 {name=l61 lab=vss}
-T {m33a and m33b, half of m11, source on drain, cancels its gate-drain charge on the input; halves beside the pair in the same abba order} 1020 80 0 0 0.2 0.2 {}
+T {with m33b half of m11, source on drain, cancels its gate-drain charge on the input; halves abba inside the pair} 1020 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=M34a L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 10 0 0 {name=l62 lab=o1n}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l63 lab=inn}
@@ -126,7 +126,7 @@ C {sky130_fd_pr/res_high_po.sym} 460 260 0 0 {name=R4a W=1.41 L=25.385 model=res
 C {devices/lab_pin.sym} 460 230 0 0 {name=l74 lab=r4m}
 C {devices/lab_pin.sym} 460 290 0 0 {name=l75 lab=o2n}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l76 lab=vss}
-T {r4a and r4b, 12.0 kohm, 0.5 v drop keeps the next pair saturated at slow; segments as r2} 500 300 0 0 0.2 0.2 {}
+T {with r4b 12.0 kohm, 0.5 v drop keeps the next pair saturated at slow; segments as r2} 500 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R5a W=1.41 L=25.385 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l77 lab=r5m}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l78 lab=o2p}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 740 450 0 0 {name=l100 lab=o4}
 C {devices/lab_pin.sym} 700 480 0 0 {name=l101 lab=nb}
 C {devices/lab_pin.sym} 740 510 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 740 480 0 0 {name=l103 lab=vss}
-T {20 ua sink, 2 units of m7, one finger so that its drain and source leave on one side} 760 520 0 0 0.2 0.2 {}
+T {20 ua sink, 2 units of m7, one finger so that drain and source leave on one side} 760 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 480 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 450 0 0 {name=l104 lab=o5}
 C {devices/lab_pin.sym} 960 480 0 0 {name=l105 lab=o4}

@@ -1,6 +1,5 @@
-# timing comparator: rows of the kit's generated devices, bottom to top from the input pair to the output
-# and the bias, each net on metal3 tracks in the channels between rows and on short metal4 links where it
-# reaches more than one channel; rails tie the guard rings to power straps at the sides
+# timing comparator: rows of the kit's device generators wired on metal3 tracks in the channels between
+# the rows, metal4 links between channels, and rails from the guard rings to power straps at the sides
 
 source layout/primitives.tcl
 begin_cell tcomp
@@ -138,8 +137,6 @@ proc mos_cell {model w l nf rail} {
     return [list $cell [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
 }
 
-proc pitch {l} { return [expr {$l + 0.29}] }
-
 # centres of vias on the 5 nm grid, so that both edges of a cut round the same way
 proc on_grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -205,7 +202,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         set shift [expr {-$right / 2.0}]
     }
     set centres [lmap c $centres { on_grid [expr {$c + $shift}] }]
-    lappend plans [list $centres $height [expr {$shift}] [expr {$right + $shift}]]
+    lappend plans [list $centres $height]
 }
 
 # vertical plan: channel c lies below row c, with a track for each net that a stub brings to it
@@ -245,10 +242,6 @@ proc stub {net x y side} {
     lappend stubs [list $c $net $x $y]
 }
 
-proc strap {layer x1 x2 y} {
-    rect $layer $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
-}
-
 # a transistor with its gate contacts strapped on both sides, the gate brought out left of the ring, and
 # each set of source/drain columns strapped on metal2 in the half on the side that it leaves by
 proc mos {entry x rail rail_y} {
@@ -257,7 +250,7 @@ proc mos {entry x rail rail_y} {
     lassign [mos_cell $model $w $l $nf $rail] cell gw gh
     set y [expr {$rail eq "n" ? $rail_y - $gh : $rail_y + $gh}]
     place $name $cell $x $y
-    set p [pitch $l]
+    set p [expr {$l + 0.29}]
     set contact [expr {$w / 2.0 + ([string match pfet* $model] ? 0.32 : 0.275)}]
     set last [expr {$x + ($nf - 1) * $p / 2.0}]
     set via_x [expr {$x - $gw - 0.6}]
@@ -283,7 +276,7 @@ proc mos {entry x rail rail_y} {
     for {set i 0} {$i <= $nf} {incr i} { lappend columns [expr {$x + ($i - $nf / 2.0) * $p}] }
     set quarter [expr {$nf > 1 ? $w / 4.0 : 0}]
     if {$even eq $odd} {
-        set groups [list [list $even $even_side $columns 0]]
+        set groups [list [list $even $even_side $columns]]
     } else {
         set even_columns {}
         set odd_columns {}
@@ -301,7 +294,9 @@ proc mos {entry x rail rail_y} {
         set toward [expr {$side eq "t" ? $rail : $side}]
         set sy [expr {[llength $groups] == 1 ? $y : ($toward eq "n" ? $y + $quarter : $y - $quarter)}]
         foreach cx $cols { via1 $cx $sy }
-        if {[llength $cols] > 1} { strap metal2 [expr {[lindex $cols 0] - 0.13}] [expr {[lindex $cols end] + 0.13}] $sy }
+        if {[llength $cols] > 1} {
+            rect metal2 [expr {[lindex $cols 0] - 0.13}] [expr {$sy - 0.13}] [expr {[lindex $cols end] + 0.13}] [expr {$sy + 0.13}]
+        }
         if {$side eq "t"} {
             foreach cx $cols {
                 rect metal2 [expr {$cx - 0.13}] [expr {min($sy, $rail_y)}] [expr {$cx + 0.13}] [expr {max($sy, $rail_y)}]
@@ -394,7 +389,7 @@ set x_min 0
 set x_max 0
 for {set row 0} {$row < $nrows} {incr row} {
     lassign [lindex $rows $row] rail devices
-    lassign [lindex $plans $row] centres height left right
+    lassign [lindex $plans $row] centres height
     set bottom [lindex $row_bottom $row]
     set rail_y [expr {$rail eq "n" ? $bottom + $height : $bottom}]
     set ring_left {}

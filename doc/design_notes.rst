@@ -610,6 +610,113 @@ Bypass gates too weak at the slow corner
    (as fingers), which halved the residue. The post amplifier's own recovery from the kick now sets
    the rest.
 
+Timing detector layout
+----------------------
+
+The four analog leaves of the detector are drawn by ``layout/tcomp.tcl``, ``layout/acomp.tcl``,
+``layout/rc_lattice.tcl`` and ``layout/ac_couple.tcl`` (``make layout``), from the kit's Magic device
+generators, with the placing and via procedures shared in ``layout/primitives.tcl``. Each net runs on
+short local tracks between the devices it joins, and no block has spines. ``wake_timer`` and ``arm_gate``
+are standard-cell logic with a kit RC and stay schematics. Each drawn block has its own configuration of
+kind analog with one row on that block alone, and ``signoff/ariel.toml`` simulates all four from their
+extraction (capacitance only), so the schematics lost their estimated wire loads.
+
+==========  ==========  =================  ==========================================================
+block       area (um2)  width x height     drawing
+==========  ==========  =================  ==========================================================
+tcomp       4537        50.6 x 89.7        first pair and its neutralising devices in one ABBA row with
+                                           dummies; each load in two series segments stacked ABBA on
+                                           one axis; second and third stages mirrored about the centre
+                                           line; the output chain 45 um from the input pair
+acomp       2004        40.0 x 50.1        reference pair as a cross-coupled quad over two rows, signal
+                                           pair ABBA, tails common-centroid, each with dummies in one
+                                           guard ring; loads in ABBA segments; output stage in the far
+                                           corner, 17 um from the pairs
+rc_lattice  2309        57.8 x 39.9        a 2 x 2 cross-quad of 15.64 um MIM units (two a half) and six
+                                           0.69 x 27.05 um resistor segments a half in one row,
+                                           ABABAB BABABA, with a dummy at each end
+ac_couple   4326        67.9 x 63.8        the same cross-quad of 22.2 um units, six 0.35 x 40.85 um
+                                           bias resistor segments a side interleaved, and each side's
+                                           equalize and bypass gates under its own column as shifted
+                                           copies, with the gate and vcm lines running past both sides
+==========  ==========  =================  ==========================================================
+
+Areas come from the blocks' sign-off runs (``signoff run signoff/CELL.toml``), which also gave zero DRC
+errors in the kit's KLayout deck and in Magic, and an LVS match, for each. The schematics hold the drawn
+units as separate instances: each resistor's segments are shortened so that the string keeps the value of
+one strip in the kit's model, with its extra heads.
+
+The signal nets of the detector, extracted capacitance against what their devices bring (fF at tt).
+For the comparators the devices' share is their capacitance at the operating point (gates, junctions);
+for the passive blocks it is what the generated device cells extract alone (MIM plate edges and bottom
+plates, resistor heads), since their gate, junction and body capacitance is in the kit's models.
+
+==========================  =========  ===================  ========
+net                         wiring     devices              block
+==========================  =========  ===================  ========
+lattice inputs inp / inn    10.5/11.1  59.1 / 59.1          rc_lattice
+lattice outputs outp / outn 12.5/13.4  48.6 / 48.6          rc_lattice
+coupling inputs inp / inn   5 / 5      114 / 114            ac_couple
+coupling outputs outp/outn  6 / 7.5    95 / 95              ac_couple
+tcomp inputs inp / inn      15.3/15.3  96.5 / 96.4          tcomp
+tcomp first stage o1n/o1p   14.6/15.7  35.2 / 35.2          tcomp
+acomp inputs inp / inn      7.8 / 8.4  82.0 / 80.5          acomp
+acomp first stage x / y     27.7/27.1  173.0 / 174.6        acomp
+==========================  =========  ===================  ========
+
+No signal net gets 30 fF of wiring. Two bias nets do: ``nb`` of tcomp (48.4 fF, a 66.5 um metal4 link
+from the bias rows down to the three tails, beside 319 fF of gates) and ``nb`` of acomp (34.7 fF, the
+longest net, from the tail row through the second stage to the output group, beside 471 fF of gates).
+Magic extracts 22.3 fF (15.64 um unit) and 43.9 fF (22.2 um unit) between the two plates of each MIM
+unit at its edge, on top of the kit model's own perimeter term, so the extracted lattice capacitance is
+4.6 % above the schematic's. It is kept as extracted.
+
+Wiring raises the timing comparator's B
+   The first drawing of tcomp gave U_off / B of 0.94, 0.88 and 1.00 at tt, slow and fast, because B rose
+   from 0.88 to 1.24 ns*sqrt(mV/ns) at tt. The generated devices' own source, drain and gate coupling and
+   the wiring on o1, o2, mir and o3, and o4 and o5 (about 15, 13, 20 and 10 fF) each added 0.06 to 0.15
+   to B. Each load now taps out at the end nearest its second-stage gate (o2 wiring fell from 12.4 and
+   14.1 to 6.9 and 7.7 fF), the t2 track runs between o1n and o1p (their coupling fell from 4.1 to
+   0.5 fF), the stage-output channels have a 1.2 um pitch, and the load step that sets U_off is 1.95 %
+   instead of 1.6 % (R3's segments 25.905 um against R2's 25.385 um). The extracted tcomp gives U_off / B
+   of 1.29, 1.28 and 1.31 with B of 1.15, 0.98 and 1.29. The schematic alone, with no wiring, now gives
+   1.69, 1.66 and 1.75, so the channel's row on U_off / B holds on the extraction only.
+
+Floating gates on short fingers
+   LVS found every second finger of tcomp's M33, M34, M15 and M16 with its gate open, because the
+   generator contacts the gates of 0.15 um fingers on alternate sides and only one strap was brought out.
+   Both straps now join a metal1 bar beside the ring. In ac_couple the two 2 um fingers of M5 and M7 met
+   the same trap and became single 4 um fingers.
+
+Lost via cuts off the grid
+   An off-grid device centre rounded a via1 to 0.255 um, for which Magic writes no cut, and M15's drain
+   was open. Device centres and resistor heads are snapped to the 5 nm grid. The primitives do not check
+   this, so every script must place on the grid.
+
+Guard ring corners and small landings
+   Guard rings drawn round a matched group (``sky130::guard_ring``, so that the dummies share the group's
+   ring) broke mcon spacing where the metal1 strips met at the corners, and the strips now stop 0.35 um
+   short of them. Lone via stacks broke the metal3 minimum area, notches between pads of one net broke
+   metal2 and metal3 spacing, and jumpers near the MIM units broke capm.11; pads are larger, close drops
+   share one pad, and the MIM units are 4 um apart.
+
+Via4 drawn at its cut size
+   A via4 drawn at the 0.8 um cut connected nothing, because Magic's via4 type is the cut with its metal4
+   enclosure. It is drawn 1.18 um square.
+
+Unequal charge injection on the coupling's sides
+   Lines that stopped under one side gave 0.03 to 0.06 fF more eq coupling on one output than the other,
+   and output lines running past both columns put outn 1.6 um nearer the switches than outp. The lines now
+   run past both sides equally and each side connects only through its own column, so the extracted
+   couplings of eq and eqb to the two sides are equal. The ``equalize_step`` row of
+   ``signoff/ac_couple.toml`` reads 4.2, 1.6 and 7.3 uV against 20 uV.
+
+Unequal crossing coupling in the lattice
+   With outp beside inn only, inn to outp was 4.6 fF against 1.0 fF for inp to outn. The tracks under the
+   lattice are ordered so that each output runs beside the input of its own resistor, which gives 4.6 and
+   4.9 fF. The ``lattice_walk_change`` row of ``signoff/rc_lattice.toml`` reads 1.35, 0.22 and 2.81 ps
+   against 4 ps; without the MIM edge capacitance the fast figure is 0.71 ps.
+
 Crossed corners
 ---------------
 

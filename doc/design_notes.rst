@@ -798,6 +798,16 @@ Vector bit order in d_cosim
 Testbenches
 -----------
 
+Arming trip from fallback operating points
+   The channel bench found the arming comparator's trip by bisection of operating points, each reached
+   straight through source stepping. At slow two of the nine points failed source stepping and were
+   reached only through ngspice's transient fallback, which the bisection could not tell from a converged
+   point. The trip is now taken from a slow triangle of current into the comparator inputs (0 to 100 nA
+   and back, 8 us), as the mean of the differentials where ``arm`` rises and where it falls; the two
+   differ by 0.26 mV at slow, the comparator's delay on the 10 mV/us slope. The post script fails where
+   the run's log shows any operating point reached through the fallback. The trip at slow moved from
+   16.66 to 16.70 mV, and the bench's CPU time did not change (87 s at slow).
+
 Start-up judged against a dead bias
    The start-up bench compared each output only with its own final value, so a bias that never started
    read picoamps throughout and passed. Each output must now also end in its window (5 to 20 uA, ``vcm``

@@ -20,11 +20,16 @@ of 0 to 5 uA of DC photodiode current (ambient light).
  en, clear --> wake_timer (pd, eq)           bias (ib_*, vcm)             thr           eq
 ```
 
-The preamplifier core is drawn (`layout/preamp.tcl`, Magic device generators) and every bench simulates
-its extracted netlist with wiring capacitance. The other blocks are simulated from their schematics with
-estimated wire loads.
+The preamplifier core and the four analog leaves of the timing detector (`tcomp`, `acomp`, `rc_lattice`,
+`ac_couple`) are drawn in Magic Tcl from the kit's device generators (`layout/*.tcl`), and every bench
+simulates their extracted netlists with wiring capacitance. The post amplifier and the bias are simulated
+from their schematics with estimated wire loads, and so are the two logic leaves, `wake_timer` and
+`arm_gate`, which are standard-cell logic with a kit RC and stay schematics. The wire loads between the
+blocks are estimated from the drawn blocks' sizes.
 
-![preamplifier core](doc/preamp_layout.png)
+| preamplifier core | timing comparator | arming comparator | lattice | coupling |
+| --- | --- | --- | --- | --- |
+| ![preamplifier core](doc/preamp_layout.png) | ![timing comparator](doc/tcomp_layout.png) | ![arming comparator](doc/acomp_layout.png) | ![lattice](doc/rc_lattice_layout.png) | ![coupling](doc/ac_couple_layout.png) |
 
 The design follows the high/lowpass timing discriminator with offset walk compensation described in
 "Laser Pulse Timing Detector" (section 4, Timing Detection).
@@ -185,10 +190,10 @@ On a fresh machine:
 
 | command | what it does |
 | --- | --- |
-| `make channel` | netlists every cell and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay, the walk and the 6 uA shot's margin over the arming trip point |
+| `make channel` | netlists every cell, draws every layout and runs the whole channel at typical: six timed shots and one below the threshold, printing each delay, the walk and the 6 uA shot's margin over the arming trip point |
 | `make test` | netlists every cell and runs the pytest suite (the test command of CI) |
-| `make layout` | draws the preamplifier core in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
-| `make picture` | writes `doc/preamp_layout.png` from the drawn core with KLayout |
+| `make layout` | draws the preamplifier core and the detector's four analog leaves in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
+| `make picture` | writes `doc/CELL_layout.png` of every drawn block with KLayout |
 | `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/`, through `signoff sim` with the extracted preamplifier |
 | `make rtl` | compiles the controller's testbench and reset test into `build/logic/`, and the `sequence` bench's image into `build/rtl/sequence.vvp`, with Icarus |
 | `make logic` | runs both and prints `failures` and `unknown_outputs` |
@@ -199,9 +204,12 @@ On a fresh machine:
 | `make datasheet-table` | writes the datasheet's electrical table, `doc/electrical.rst`, from the values of the last `signoff run` of both configurations in `build/signoff/`; `RUN='...'` names the run |
 | `make signoff` | runs `signoff run signoff/ariel.toml`, every bench at every corner |
 
-`.ci/run` installs the Python packages, netlists every cell, draws the preamplifier, compiles the controller's testbenches and the `sequence` bench's Icarus image (`make rtl`), runs `make test`,
-runs `signoff run` on `signoff/ariel.toml` and `signoff/preamp.toml`, and prints `signoff/pending`. It
-fails on a verdict of SIGNOFF FAIL or ERROR from either.
+`.ci/run` first runs `make channel` on the fresh clone, as a new user would, which installs the Python
+packages, netlists every cell, draws every layout and times the channel at typical. It then compiles the
+controller's testbenches and the `sequence` bench's Icarus image (`make rtl`), runs `make test`, runs
+`signoff run` on the channel's configuration and on each drawn block's own (`signoff/ariel.toml`,
+`preamp.toml`, `tcomp.toml`, `acomp.toml`, `rc_lattice.toml`, `ac_couple.toml`), and prints
+`signoff/pending`. It fails on a verdict of SIGNOFF FAIL or ERROR from any of them.
 
 The crossed corners (slow and hot, fast and cold, fast and hot at 1.71 V, sf, fs, and resistors and
 capacitors against the transistors) are kept in `corners/crossed.toml` and run by hand, outside CI, with
@@ -429,12 +437,12 @@ falls, and the pulse 298.2 ns after `clear` and 78.4 ns after the trigger.
 | --- | --- |
 | `cells/` | leaf cells, xschem schematics on the PDK's symbols |
 | `spice/` | the `detector` and `ariel_channel` levels, hand-written SPICE |
-| `layout/` | the preamplifier core in Magic Tcl and the script for its picture |
+| `layout/` | the drawn blocks in Magic Tcl, one script a block, the drawing primitives they share, and the script for their pictures |
 | `benches/` | ngspice testbenches, one deck a bench; `benches/model/` holds the decks that the model bench completes with its header and netlist, `benches/logic/` the controller's Icarus testbenches, and `benches/sequence_top.sv` the Icarus top of the `sequence` bench |
 | `rtl/` | the shot controller `ariel_ctrl` |
 | `flow/` | the controller's OpenROAD flow script, its configuration, SDC and timing script |
 | `ariel/` | measurement code (`measure.py`, `headroom.py`, `linearity.py`, `noise_split.py`, `sequence.py`), the pulse writer (`pulses.py`), the model (`model.py`), and the datasheet's table and plots (`datasheet.py`, `plots.py`) |
-| `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and of each drawn block, the corners the blocks' configurations share, the copies of the locked limits and the pending list |
 | `corners/` | the crossed corners, run by hand outside CI, and the typical-only configuration that fits the model for `make walk-sweep` and `make jitter` |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `doc/` | datasheet and its generated electrical table, design review, design notes, the layout picture, the plots and the model's walk and jitter records |

@@ -79,7 +79,7 @@ plots: walk-sweep jitter picture
 datasheet-table: deps
 	@test -n "$(RUN)" || { echo "name the run: make datasheet-table RUN='...'"; exit 1; }
 	$(PYTHON) -m ariel.datasheet --run "$(RUN)" \
-	  signoff/ariel.toml=build/signoff/ariel/spec/values.csv signoff/preamp.toml=build/signoff/preamp/spec/values.csv
+	  $(foreach name,ariel preamp tcomp acomp rc_lattice ac_couple,signoff/$(name).toml=build/signoff/$(name)/spec/values.csv)
 
 test: netlist deps
 	$(PYTHON) -m pytest -q tests

@@ -9,11 +9,14 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
 
-# benches whose decks hold the preamplifier, which the channel configuration takes from its layout
-EXTRACTED_BENCHES = {"preamp_ac", "preamp_loop", "noise", "postamp_dc", "channel", "hazards", "wake", "ambient",
-                     "power", "sequence"}
-MODEL_BENCHES = {"model"}
-OTHER_VIEWS = {"logic": "RTL", "flow": "routed"}
+# what each bench of the channel configuration judges: a drawn block alone from its extraction, a mix of
+# extracted blocks (preamplifier core, detector leaves) and schematic ones (post amplifier, bias, logic),
+# or a schematic driven by extracted blocks; the blocks' own configurations are all extracted
+BENCH_VIEWS = {"preamp_ac": "extracted", "preamp_loop": "extracted", "tcomp_ramp": "extracted",
+               "comp_offset": "extracted", "noise": "mixed", "channel": "mixed", "hazards": "mixed",
+               "wake": "mixed", "ambient": "mixed", "power": "mixed", "sequence": "mixed",
+               "detector_mc": "mixed", "postamp_dc": "schematic", "bias_start": "schematic", "model": "model",
+               "logic": "RTL", "flow": "routed"}
 
 LABELS = {
     "preamp_bandwidth": "preamplifier bandwidth",
@@ -43,7 +46,14 @@ LABELS = {
     "flow_hold_fast": "controller hold slack, fast",
     "flow_route": "controller route violations",
     "preamp_headroom": "preamplifier headroom",
-    "postamp_headroom": "post amplifier headroom over the swing",
+    "postamp_headroom": "post amplifier headroom over 0.9 V",
+    "postamp_linearity_own": "post amplifier linearity at the corner's supply and temperature",
+    "postamp_linearity_mismatch": "post amplifier linearity at 1.71 V, -40 C, 30 samples",
+    "postamp_headroom_mismatch": "post amplifier headroom at 1.71 V, -40 C, 30 samples",
+    "tcomp_u_off_per_b_drawn": "U_off over B, timing comparator configuration",
+    "acomp_trip_drawn": "arming trip point with thr at 20 mV, arming comparator configuration",
+    "lattice_walk_change": "lattice crossing walk, drawn against schematic lattice",
+    "equalize_step": "comparator input step when eq falls, coupling configuration",
     "tcomp_offset": "timing comparator offset U_off",
     "tcomp_u_off_per_b": "U_off over delay constant B",
     "tcomp_reversals": "comparator output reversals",
@@ -114,13 +124,11 @@ def read_values(path):
 
 def view(spec, configuration_kind):
     bench = spec["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return "model"
-    if bench in OTHER_VIEWS:
-        return OTHER_VIEWS[bench]
-    if configuration_kind == "analog" or bench in EXTRACTED_BENCHES:
+    if configuration_kind == "analog":
         return "extracted"
-    return "schematic"
+    if bench not in BENCH_VIEWS:
+        raise TableError(f"{spec['name']}: no view known for bench {bench}")
+    return BENCH_VIEWS[bench]
 
 
 def limit_text(spec):

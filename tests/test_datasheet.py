@@ -13,7 +13,18 @@ def test_corners_give_min_typ_max():
     line = datasheet.summarise(SPEC, values(("tt", 60.96), ("slow", 178.22), ("fast", 79.26)), "models")
     assert line[1:4] == ("61.0", "61.0", "178.2")
     assert line[4] is True
-    assert line[0] == "extracted"
+    assert line[0] == "mixed"
+
+
+def test_bench_without_a_view_fails():
+    spec = dict(SPEC, figure="unknown_bench.walk_ps")
+    with pytest.raises(datasheet.TableError, match="no view known"):
+        datasheet.summarise(spec, values(("tt", 60.96)), "models")
+
+
+def test_block_configuration_is_extracted():
+    spec = dict(SPEC, figure="lattice_match.walk_change_ps", max=4)
+    assert datasheet.summarise(spec, values(("tt", 1.35)), "analog")[0] == "extracted"
 
 
 @pytest.mark.parametrize("order", [1, -1])

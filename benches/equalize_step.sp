@@ -8,7 +8,7 @@ alterparam amp1=0
 reset
 tran 0.1n 200n 0 0.2n
 
-* the step is read 5 ns before eq falls through vdd/2 and 20 ns after, once the gates' own edges are over
+* the step is read 5 ns before eq falls through 0.9 V and 20 ns after, once the gates' own edges are over
 meas tran eq_fall when v(xdut.eq)=0.9 fall=1 > /dev/null
 let before_time = eq_fall - 5n
 let after_time = eq_fall + 20n

@@ -727,47 +727,51 @@ beyond the three locked ones: ss at 1.71 V and 85 C with resistors and capacitor
 ff, 1.89 V, 85 C, high). Every figure below is from the schematic with the preamplifier extracted, made
 with ``signoff sim corners/crossed.toml BENCH --corner NAME`` at each corner's own supply and temperature.
 
-Block benches, from the runs after each block's last change:
+Block benches at commit a9284eb (``signoff sim corners/crossed.toml tcomp_ramp comp_offset postamp_dc noise``),
+with the comparators from their extraction, except the bias and the preamplifier, whose figures are from the
+runs after their last change:
 
 ===============  ==========================================================================================
 block            figures over the seven crossed corners
 ===============  ==========================================================================================
-bias             start-up 0.23 to 0.40 us, every output in its window (``bias_start``, before the
-                 comparator change)
+bias             start-up 0.23 to 0.40 us, every output in its window (``bias_start``)
 preamplifier     headroom at least 81.4 mV (ss_rc_low), bandwidth at least 11.9 MHz (ff_rc_high), phase
                  margin at least 91.5 deg differential and 65.3 deg common-mode (ff_hot_low)
                  (``preamp_ac``, ``preamp_loop``)
-post amplifier   linearity 0.78 to 4.28 % and headroom 6.5 to 80.9 mV, listed per corner in the Post
-                 amplifier section (``postamp_dc``, input common mode 1.1 V); five corners miss 2 % and
-                 three miss 25 mV, and they stay listed in ``signoff/pending``
-comparators      no output reversal, U_off 1.08 to 1.32 mV, arming trip 19.8 to 20.6 mV, U_off / B 0.98
-                 to 1.81 (``tcomp_ramp``, ``comp_offset``, after the change that reduced B); the ratio
-                 leaves the locked corners' band at five corners and is listed in ``signoff/pending``
+post amplifier   linearity at each corner's own supply and temperature 0.37 % (fs) to 5.38 % (ss_rc_low),
+                 four corners above 2 %; headroom over the 0.9 V window -50.6 mV (ff_hot_low) to
+                 105.6 mV (ff_cold), six corners below 25 mV; gain 1.13 to 1.32; all listed in
+                 ``signoff/pending``
+noise            8.65 to 9.13 pA/rtHz
+comparators      no output reversal, U_off 1.37 to 1.65 mV, arming trip 19.7 to 20.8 mV, U_off / B 0.97
+                 to 1.82, outside the locked corners' band at five corners and listed in
+                 ``signoff/pending``
 ===============  ==========================================================================================
 
-Whole channel, with the netlists of commit cb71630 (``signoff sim corners/crossed.toml channel power wake
-ambient hazards --corner ss_hot,ff_cold,ff_hot_low,sf,fs,ss_rc_low,ff_rc_high``):
+Whole channel with the detector drawn, at commit a9284eb (``signoff sim corners/crossed.toml channel power
+wake ambient hazards --corner ss_hot,ff_cold,ff_hot_low,sf,fs,ss_rc_low,ff_rc_high``), with the preamplifier
+core and the four analog leaves of the detector from their extraction and the post amplifier, bias and logic
+from their schematics:
 
-==========  =======  =========  ========  ========  =========  ========  =======  =======  ========
-corner      shots    walk (ps)  lattice   wake-up   power      pd (uA)   ambient  ambient  memory
-                                walk      (us)      (mW)                 shift    walk     shift
-==========  =======  =========  ========  ========  =========  ========  =======  =======  ========
-ss_hot      7        165.9      80.5      1.2       6.97       0.015     48.6     97.4     40.8
-ff_cold     7        84.4       8.2       0.6       10.88      0.0008    10.8     67.4     0.3
-ff_hot_low  7        73.8       4.4       0.8       8.42       0.71      15.0     31.4     1.3
-sf          7        55.2       35.5      0.8       8.14       0.0008    31.7     65.4     7.7
-fs          7        118.7      42.6      1.0       9.11       0.095     26.0     68.6     6.4
-ss_rc_low   7        90.7       39.0      0.6       10.92      0.0003    16.5     62.4     2.1
-ff_rc_high  7        70.4       81.0      1.2       6.88       0.82      70.5     89.3     23.4
-==========  =======  =========  ========  ========  =========  ========  =======  =======  ========
+==========  =====  =====  =======  ======  =======  ======  =======  =======  =======  ======  ========
+corner      shots  walk   lattice  lobe    wake-up  power   pd (uA)  ambient  ambient  memory  overload
+                          walk     margin  (us)     (mW)             shift    walk     shift   shift
+==========  =====  =====  =======  ======  =======  ======  =======  =======  =======  ======  ========
+ss_hot      7      50.7   18.8     2.21    1.2      6.91    0.015    28.7     21.1     50.4    196.9
+ff_cold     7      85.9   15.4     1.52    0.6      10.81   0.001    9.9      89.0     0.7     13.8
+ff_hot_low  7      53.5   28.2     1.57    0.8      8.37    0.748    16.0     51.0     1.9     44.4
+sf          7      80.7   49.8     1.82    0.8      8.10    0.001    38.8     96.3     10.6    107.5
+fs          7      42.0   3.4      1.89    1.0      9.02    0.097    6.9      11.5     9.0     30.5
+ss_rc_low   7      53.3   19.1     1.51    0.6      10.82   0.0005   14.5     17.2     5.6     37.5
+ff_rc_high  7      104.8  97.3     2.21    1.2      6.83    0.868    76.8     148.8    27.1    212.9
+==========  =====  =====  =======  ======  =======  ======  =======  =======  =======  ======  ========
 
-Walks and shifts are in ps. Every corner gave seven correct shots, walk within 200 ps and wake-up within
-2 us. That run still had the timing comparator parking ``tim`` high in power-down, and the ``en_fall``
-hazard gave a false edge at ff_hot_low, fs and ff_rc_high. After the parking change the hazards bench was
-run again at those three corners at commit 931cb7e and gave no false edge (overload shift 33, 53 and
-168 ps). The other four corners gave no false edge in the first run. The overload shot moved by 4.6 to
-361 ps (361 ps at ss_hot). Active power is judged at typical only, and reaches 10.9 mW at ff_cold and
-ss_rc_low.
+Walks and shifts are in ps. Every corner gave seven correct shots, walk within 200 ps, wake-up within 2 us,
+no false edge in the hazard cases and one edge from the overload. The lattice crossing walk leaves the
+project's 40 ps at sf (49.8 ps) and ff_rc_high (97.3 ps), where the post amplifier's linearity is worst,
+and the lobe margin comes within 0.01 of its 1.5 at ss_rc_low and 0.02 at ff_cold,
+where the lattice's resistors and capacitors are low. These misses are listed in ``signoff/pending``. Active
+power is judged at typical only, and reaches 10.82 mW at ss_rc_low. The run took 6,116 CPU seconds.
 
 Logic
 -----

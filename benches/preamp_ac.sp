@@ -19,12 +19,12 @@ xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb postp postn ac_couple
 
 .control
-op
+ac dec 50 1k 1g
 
-* device table for the headroom figure, which ariel.headroom reads; the names hold on the extracted core too
+* device table for the headroom figure, which ariel.headroom reads; the names hold on the extracted core too.
+* The devices keep the operating point of the ac analysis, so it needs no op of its own.
 show m : l id vds vdsat > headroom.txt
 
-ac dec 50 1k 1g
 let zt = mag(v(outp) - v(outn))
 meas ac zmid find zt at=100k > /dev/null
 let zcorner = zmid / sqrt(2)

@@ -25,8 +25,6 @@ xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb postp postn ac_couple
 
 .control
-op
-
 * voltage and current injection combined as T = (Tv*Ti - 1)/(Tv + Ti + 2)
 
 * differential loop

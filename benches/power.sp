@@ -9,7 +9,9 @@ alterparam t_en=2u
 alterparam clear1=0
 alterparam amp1=0
 reset
-tran 1n 5u 0 5n
+* both figures are averages of settled currents, so the run takes the truncation error's own step
+set nostepsizelimit
+tran 5n 5u
 let supply_power = -v(vdd_s) * i(vsupply)
 meas tran idle_a avg i(vsupply) from=1.5u to=2u > /dev/null
 meas tran active_w avg supply_power from=4.5u to=5u > /dev/null

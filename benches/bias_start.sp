@@ -39,7 +39,15 @@ xramp vdd_ramp pd_ramp pre_ramp post_ramp tcomp_ramp acomp_ramp vcm_ramp loaded_
 .control
 save v.xstep.vpre#branch v.xstep.vpost#branch v.xstep.vtcomp#branch v.xstep.vacomp#branch vcm_en
 save v.xramp.vpre#branch v.xramp.vpost#branch v.xramp.vtcomp#branch v.xramp.vacomp#branch vcm_ramp vdd_en
+
+* a start-up within the 1 us limit settles by 3.4 us, 1 us after the ramp reaches 95 %, so the 5 ns step
+* limit holds to 3.5 us, and the rest, which only keeps every output in its band, takes the truncation
+* error's own step; delete all drops the saves too, but the running plot keeps its own
+stop when time > 3.5u
 tran 5n 6u
+set nostepsizelimit
+delete all
+resume
 
 * every output must settle within 5 % of its value at 6 us, and that value must lie in its window:
 * 5 to 20 uA for the currents, 0.58 to 0.64 vdd for vcm

@@ -40,7 +40,8 @@ xbuf_fire fire_a 0 0 vdd vdd fire sky130_fd_sc_hd__buf_2
 set wr_singlescale
 set wr_vecnames
 save i(vsense) v(out) v(en) v(clear) v(fire) v(done) v(hit)
-tran 1n 4.3u 0 1n
+* the second shot's done rises at 4.21 us, and its hit is read 10 ns later
+tran 1n 4.24u 0 1n
 wrdata sequence.txt i(vsense) v(out) v(en) v(clear) v(fire) v(done) v(hit)
 .endc
 .end

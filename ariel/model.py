@@ -501,10 +501,10 @@ def lookup(table, prefix, source):
 
 NOISE_OUTPUTS = """set wr_singlescale
 set wr_vecnames
+op
+print all > operating_point
 show m : cgg > preamp_devices
 show c : capacitance > capacitors
-setplot op1
-print all > operating_point
 setplot ac1
 let pre_re = real(v(outp) - v(outn))
 let pre_im = imag(v(outp) - v(outn))

@@ -22,8 +22,6 @@ xlattice postp postn latp latn 0 rc_lattice
 xcouple vdd 0 latp latn cmpp cmpn vcm eq eqb postp postn ac_couple
 
 .control
-op
-
 ac dec 50 1k 1g
 let zt = mag(v(postp) - v(postn))
 meas ac zmid find zt at=100k > /dev/null

@@ -32,14 +32,25 @@ xbias vdd 0 pd ib_pre ib_post ib_tcomp ib_acomp vcm bias
 xwake vdd 0 en clear pd eq eqb wake_timer
 xdetector vdd 0 post_p post_n eq eqb thr vcm pd out armed ib_tcomp ib_acomp detector
 
+* the 1 ns step limit holds from 10 ns before the pulse until out rises, as in the hazards bench
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) v(out)
 foreach index 1 2 3 4 5 6
   alterparam shot=$index
   reset
-  tran 0.1n 580n 0 1n
+  save i(vsense) v(out)
+  set nostepsizelimit
+  stop when time > 310n
+  tran 1n 580n
+  unset nostepsizelimit
+  delete all
+  stop when v(out) > 1.2
+  stop when time > 570n
+  resume
+  set nostepsizelimit
+  delete all
+  resume
   wrdata timed_$index i(vsense) v(out)
   destroy all
 end

@@ -90,12 +90,24 @@ let admittance = (v(src_p)-v(inp))/3000/v(inp)
 let input_capacitance = imag(admittance)/(2*pi*10e6)*1e15
 set input_capacitance = "$&input_capacitance"
 
-* one falling ramp per slew rate
+* one falling ramp per slew rate; the 50 ps step limit, the tran's tstep, holds from the ramp's start until
+* tim has risen, and the flat lead and the tail take the truncation error's own step, as in the hazards bench
 set failures = 0
 foreach rate 3 5 10 20 40
   alterparam slew=$rate
   reset
+  save inp inn tim
+  set nostepsizelimit
+  stop when time > 1.9n
   tran 50p 18n
+  unset nostepsizelimit
+  delete all
+  stop when v(tim) > 1.2
+  stop when time > 17.9n
+  resume
+  set nostepsizelimit
+  delete all
+  resume
   let vin = v(inp)-v(inn)
   let t_cross = -1
   let t_out = -1

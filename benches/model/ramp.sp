@@ -60,11 +60,23 @@ let u_off = ($low + $high)/2*1e3
 echo "u_off_mv = $&u_off"
 alter vs dc=0
 
-* one falling ramp per slew rate; a missed crossing prints -1 and stops the model
+* one falling ramp per slew rate; a missed crossing prints -1 and stops the model. The 50 ps step limit
+* holds from the ramp's start until tim has risen, as in tcomp_ramp.
 foreach rate @RATES@
   alterparam slew=$rate
   reset
+  save inp inn tim
+  set nostepsizelimit
+  stop when time > 1.9n
   tran 50p 18n
+  unset nostepsizelimit
+  delete all
+  stop when v(tim) > 1.2
+  stop when time > 17.9n
+  resume
+  set nostepsizelimit
+  delete all
+  resume
   let vin = v(inp)-v(inn)
   let t_cross = -1
   let t_out = -1

@@ -2,10 +2,15 @@ ambient: 6 and 60 ua shots on 0, 2.5 and 5 ua of dc photodiode current, 6 ua sho
 .include spice/ariel_channel.spice
 .include benches/channel_stimulus.inc
 
+* The 0.5 ns step limit, the tran's tstep, holds until 100 ns after the pulse, past its edge, and the tail
+* takes the truncation error's own step, as in the hazards bench. The stretch before the pulse keeps the
+* limit, because the shifts rest on the coupling's relaxation after clear on dc current, which larger steps
+* would move by a picosecond. Out can sit high in the operating point until clear resets it, so the tail is
+* found by time and not by out.
+
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) i(vambient) v(out) v(en) v(clear)
 
 * clear falls through vdd/2 at 111 ns, so 331 ns is the trigger's 220 ns after it and 811 ns lies later in the window
 let amps = vector(10)
@@ -19,11 +24,19 @@ foreach index 0 1 2 3 4 5 6 7 8 9
   let dc = dcs[$index]
   let onset = onsets[$index]
   let record_end = onset + 260e-9
+  let tail = onset + 100e-9
+  set tail_from = $&tail
   alterparam amp1=$&amp
   alterparam ambient=$&dc
   alterparam t_pulse1=$&onset
   reset
-  tran 0.1n $&record_end 0 0.5n
+  save i(vsense) v(out) i(vambient) v(clear)
+  stop when time > $tail_from
+  tran 0.5n $&record_end
+  set nostepsizelimit
+  delete all
+  resume
+  unset nostepsizelimit
   wrdata ambient_$index i(vsense) v(out) i(vambient) v(clear)
   destroy all
 end
@@ -33,7 +46,13 @@ alterparam amp1=20u
 alterparam ambient=5u
 alterparam t_pulse1=320n
 reset
-tran 0.1n 580n 0 0.5n
+save i(vsense) v(out)
+stop when time > 420n
+tran 0.5n 580n
+set nostepsizelimit
+delete all
+resume
+unset nostepsizelimit
 wrdata settled.txt i(vsense) v(out)
 destroy all
 
@@ -42,7 +61,12 @@ alterparam t_en=99n
 alterparam clear1=0
 alterparam t_pulse1=1.3u
 reset
-tran 0.1n 1.6u 0 0.5n
+save i(vsense) v(out) v(en)
+stop when time > 1.4u
+tran 0.5n 1.6u
+set nostepsizelimit
+delete all
+resume
 wrdata awake.txt i(vsense) v(out) v(en)
 .endc
 .end

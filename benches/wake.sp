@@ -27,7 +27,7 @@ wrdata settled.txt i(vsense) v(out)
 destroy all
 
 * en rises at 100 ns from power-down; no clear, because eq is held by the wake timer. The grid is
-* 0.2 us apart up to 1.4 us and then jumps to 2.0 us, because the long shots cost the most CPU time.
+* 0.2 us apart up to 1.4 us and then jumps to 2.0 us.
 foreach after 0.2 0.4 0.6 0.8 1.0 1.2 1.4 2.0
   let start = 100e-9 + $after * 1e-6
   let record_end = start + 260e-9

@@ -42,14 +42,21 @@ cpad_p_ref inp_ref 0 1p
 cpad_n_ref inn_ref 0 1p
 xref vdd_ref 0 inp_ref inn_ref en_ref clear_ref thr_ref vcm_ref out_ref armed_ref ariel_channel_reference
 
+* the 0.2 ns step limit holds from 10 ns before the pulse to the record's end, after both crossings; delete
+* all drops the saves as well as the stop, so every shot names its own
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense_test) v(xtest.xdetector.cmp_p) v(xtest.xdetector.cmp_n) v(xref.xdetector.cmp_p) v(xref.xdetector.cmp_n)
 foreach amplitude @AMPLITUDES@
   alterparam amp=$amplitude
   reset
-  tran 0.1n 420n 0 0.2n
+  save i(vsense_test) v(xtest.xdetector.cmp_p) v(xtest.xdetector.cmp_n) v(xref.xdetector.cmp_p) v(xref.xdetector.cmp_n)
+  set nostepsizelimit
+  stop when time > 310n
+  tran 0.2n 420n
+  unset nostepsizelimit
+  delete all
+  resume
   let test = v(xtest.xdetector.cmp_p) - v(xtest.xdetector.cmp_n)
   let reference = v(xref.xdetector.cmp_p) - v(xref.xdetector.cmp_n)
   wrdata shot_$amplitude i(vsense_test) test reference

@@ -415,28 +415,19 @@ proc pad {array i end} {
 
 # r12: x on strip 1 and y on strip 2 at the top, vdd on 3 and 4; r34 turned: za on strip 4 and zb on 3
 # at the right end, vdd on 1 and 2
-lassign [pad r12 1 -1] ax ay
-lassign [pad r12 4 -1] bx by
-via1 $ax $ay
-via1 $bx $by
-wire metal2 0.3 $ax $ay $bx $by
-lassign [pad r12 2 -1] ax ay
-lassign [pad r12 3 -1] bx by
-wire metal1 0.6 $ax $ay $bx $by
-lassign [pad r12 3 1] ax ay
-lassign [pad r12 4 1] bx by
-wire metal1 0.6 $ax $ay $bx $by
-lassign [pad r34 4 -1] ax ay
-lassign [pad r34 1 -1] bx by
-via1 $ax $ay
-via1 $bx $by
-wire metal2 0.3 $ax $ay $bx $by
-lassign [pad r34 3 -1] ax ay
-lassign [pad r34 2 -1] bx by
-wire metal1 0.6 $ax $ay $bx $by
-lassign [pad r34 1 1] ax ay
-lassign [pad r34 2 1] bx by
-wire metal1 0.6 $ax $ay $bx $by
+foreach {array m2_a m2_b low_a low_b high_a high_b} {r12 1 4 2 3 3 4 r34 4 1 3 2 1 2} {
+    lassign [pad $array $m2_a -1] ax ay
+    lassign [pad $array $m2_b -1] bx by
+    via1 $ax $ay
+    via1 $bx $by
+    wire metal2 0.3 $ax $ay $bx $by
+    lassign [pad $array $low_a -1] ax ay
+    lassign [pad $array $low_b -1] bx by
+    wire metal1 0.6 $ax $ay $bx $by
+    lassign [pad $array $high_a 1] ax ay
+    lassign [pad $array $high_b 1] bx by
+    wire metal1 0.6 $ax $ay $bx $by
+}
 
 # dummy strips tied to their rings
 foreach end {-1 1} {

@@ -314,17 +314,22 @@ reset cut short. ``fire`` is low during reset and outside a shot.
 Electrical characteristics
 --------------------------
 
-The table below is written by ``make datasheet-table`` from the values of a whole ``signoff run`` of both
-sign-off configurations. Each row gives the least (min), the typical-corner (typ) and the greatest (max)
-value over tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res
-and cap low), or over 30 fixed-seed mismatch samples at tt, where typ is their mean. The view says what was
-simulated:
+The table below is written by ``make datasheet-table`` from the values of a whole ``signoff run`` of every
+sign-off configuration: the channel's and each drawn block's own. Each row gives the least (min), the
+typical-corner (typ) and the greatest (max) value over tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and
+cap high) and fast (ff, 1.89 V, 85 C, res and cap low), or over 30 fixed-seed mismatch samples at tt, where
+typ is their mean. The view says what was simulated:
 
-* extracted: the preamplifier core from its drawn layout with extracted capacitance, and every other
-  block from its schematic with estimated wire loads;
-* schematic: only schematics, with estimated wire loads;
+* extracted: the block that the row judges is drawn and simulated from its layout with extracted
+  capacitance (the preamplifier core, the two comparators, the lattice or the coupling), with the blocks
+  around it as the bench needs them;
+* mixed: the whole channel or the detector, with the preamplifier core and the detector's four analog
+  leaves from their extraction, and the post amplifier, the bias and the two logic leaves from their
+  schematics with estimated wire loads;
+* schematic: the block that the row judges is a schematic (post amplifier, bias), driven as in the channel;
 * model: the Python model of the next section, fitted to block simulations of the same corner;
-* mismatch: the schematic, one fixed-seed mismatch sample a run.
+* mismatch: one fixed-seed mismatch sample a run, of the circuit that the row's bench holds;
+* RTL, routed: the controller's RTL in Icarus, and its routed netlist in OpenSTA.
 
 A row that is not met says so in its status, and the rows that stay open are listed with their reasons in
 the last section.
@@ -434,8 +439,8 @@ Plots
 
 ``make plots`` runs ``preamp_ac``, ``noise``, ``wake`` and ``model`` at tt with ``signoff sim`` and draws
 the plots below from their records into ``doc/plots/``, with the model's walk record over the transistor
-shots. The plots here were drawn by ``make plots`` on the design of commit 4f3f2de, the commit of the CI
-run above.
+shots. The plots here were drawn by ``make plots`` on the design of commit 32db71b, whose circuits are
+those of the CI run above.
 
 .. figure:: plots/walk.png
 
@@ -465,6 +470,24 @@ run above.
 
    The drawn preamplifier core (``make picture``).
 
+.. figure:: tcomp_layout.png
+
+   The drawn timing comparator: tails, the first pair with its neutralising devices, the interleaved U_off
+   loads, the second and third stages, the output chain and the bias, from bottom to top.
+
+.. figure:: acomp_layout.png
+
+   The drawn arming comparator.
+
+.. figure:: rc_lattice_layout.png
+
+   The drawn lattice: the MIM cross-quad and the interleaved resistor row.
+
+.. figure:: ac_couple_layout.png
+
+   The drawn coupling: the MIM cross-quad, the interleaved bias resistors and each side's switches under
+   its own column.
+
 What is not verified
 --------------------
 
@@ -476,16 +499,19 @@ than it is.
   the centre of each pair's degeneration were reviewed in three versions and one was simulated: its noise
   was 2.42 to 3.58 pA/rtHz, but its linearity error 14.9 to 22.7 %, because at 1.71 V the second pair
   cannot swing 0.4 V per side with the DC drop that the centre tap puts in its degeneration.
-* The lattice crossing walk, with no comparator delay, is 40.6 ps at slow against the project's 40 ps.
-* Only the preamplifier core is drawn. Every other block is simulated from its schematic with estimated
-  wire loads, and the channel as a whole has no layout.
+* The post amplifier's linearity at each corner's own supply and temperature misses 2 % at tt and fast,
+  its headroom over the 0.9 V peak misses the project's 25 mV at slow and fast, and both miss in mismatch
+  samples at 1.71 V and -40 C (see the table).
+* The preamplifier core and the detector's four analog leaves are drawn. The post amplifier and the bias
+  are simulated from their schematics with estimated wire loads, the wire loads between blocks are
+  estimated from the drawn blocks' sizes, and the channel as a whole has no layout.
 * The crossed corners (slow and hot, fast and cold, fast and hot at 1.71 V, sf, fs, and resistors and
   capacitors against the transistors) are run by hand outside CI. There, the post amplifier's linearity,
-  driven by the extracted preamplifier, reaches 2.8 to 5.4 % at four corners against 2 %, its headroom
-  falls to 9.4 to 22.9 mV at three corners against the project's 25 mV, the noise is 8.8 to 9.3 pA/rtHz,
-  and U_off / B leaves its band at five corners.
-* Mismatch is run on the detector, fed the typical post amplifier's pulses, and on the two comparators.
-  The preamplifier and post amplifier are not run with mismatch.
+  driven by the extracted preamplifier, reaches 2.6 to 5.4 % at four corners against 2 %, its headroom over
+  0.9 V falls below the project's 25 mV at six, the noise is 8.7 to 9.1 pA/rtHz, U_off / B leaves its band
+  at five, and the lattice crossing walk leaves the project's 40 ps at sf and ff with res and cap high.
+* Mismatch is run on the detector, fed the typical post amplifier's pulses, on the two comparators, and
+  on the preamplifier and post amplifier together in ``postamp_dc``.
 * The controller is simulated as RTL, in Icarus on its own and inside ngspice on the transistor channel.
   Its routed netlist is timed by OpenSTA but not simulated.
 * Supply rejection and substrate coupling are not simulated. The pads and ESD are a 1 pF capacitor on each

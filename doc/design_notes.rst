@@ -826,6 +826,28 @@ CPU time of the long shots
    Shots start 210 ns after ``clear`` falls instead of 180 ns, and records end at 580 ns, 250 ns after
    the pulse. The wake grid keeps 0.2 us steps to 1.4 us and then jumps to 2.0 us.
 
+Step limit only where timing is judged
+   With the detector drawn, CI's CPU time grew by half. The shot benches held their step limit over the
+   whole record, including the quiet 300 ns before the pulse and the tail after the edge, and the
+   mismatch bench's twelve recorded sources set their corners as time points in every shot although one
+   pair is selected. The benches now set ngspice's ``nostepsizelimit`` outside a window from 10 ns before
+   each pulse until ``out`` rises or the record's required tail ends, pausing the run with ``stop`` to
+   change over; ``delete all`` also drops the save list, so every run names its own saves. Each recorded
+   source is delayed past the run in the shots that do not select it. The long ``clear`` and memory cases
+   of ``hazards`` keep their limit from the 60 uA pulse on, because a coarse first shot moved the late
+   edge by 2.5 ps, and ``ambient`` keeps its limit before the pulse, where the relaxation after ``clear``
+   on DC current sets the shifts. Figures moved by at most 0.15 ps, except the mismatch samples, whose
+   walk moved by up to 1.2 ps with the time points of the unselected sources gone (170.03 to 168.86 ps in
+   sample 1). CPU time at tt fell by 37 to 47 % in ``channel``, ``hazards``, ``wake`` and ``model``, and by
+   28 % a mismatch sample.
+
+Operating point straight from source stepping
+   Every whole-channel shot spends about 3 s of its operating point in dynamic gmin stepping, which fails,
+   and true gmin stepping, which converges. Going straight to source stepping (``.option noopiter
+   gminsteps=0``) took 0.4 s and moved no figure by more than 0.9 ps, but it failed at slow in the
+   ``equalize_step`` bench, on the same netlist, and fell back to a transient operating point. The
+   default path was kept.
+
 Timestep error in the delays
    With ngspice's default relative tolerance and a 0.1 ns step limit, single delays at typical moved by up
    to 60 ps against a run with reltol = 1e-4 and a 20 ps step limit, and walk read 21.6 ps against 13.4 ps.

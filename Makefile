@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist deps layout picture channel pulses model-fit walk-sweep jitter plots datasheet-table test rtl logic flow signoff clean
+.PHONY: all netlist deps layout picture channel pulses nodesets model-fit walk-sweep jitter plots datasheet-table test rtl logic flow signoff clean
 
 all: netlist
 
@@ -51,6 +51,10 @@ channel: netlist layout deps
 
 pulses: netlist layout deps
 	$(PYTHON) -m ariel.pulses
+
+# the operating point's initial guesses for the whole-channel and detector benches, from the tt channel
+nodesets: netlist layout deps
+	$(PYTHON) -m ariel.nodesets
 
 # the model is fitted afresh at typical for each record; the fit's parameters stay in build/model_tt
 MODEL_PARAMETERS := build/model_tt/spec/model_fit/tt/model.json

@@ -73,13 +73,13 @@ echo "post_peak_60u_mv = $peak"
 """
 
 
-def configuration(work):
-    """The sign-off configuration's library and simulator settings, with one typical corner and the
-    pulse deck as its only bench."""
+def configuration(work, bench="pulses", purpose="writes the detector mismatch bench's input pulses"):
+    """The sign-off configuration's library and simulator settings, with one typical corner and the deck
+    work/BENCH.sp as its only bench."""
     with open(CONFIG, "rb") as config:
         settings = tomllib.load(config)
     lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
-             'no_liberty = "writes the detector mismatch bench\'s input pulses"', "", "[library]",
+             f'no_liberty = "{purpose}"', "", "[library]",
              f"cells = {settings['library']['cells']!r}".replace("'", '"'),
              f"schematic = \"{settings['library']['schematic']}\""]
     for cell in settings.get("cell", []):
@@ -88,7 +88,7 @@ def configuration(work):
     lines += ["", "[spice]", f"options = \"{spice['options']}\"",
               f"include = {spice['include']!r}".replace("'", '"'),
               f"init = {spice['init']!r}".replace("'", '"'),
-              "", "[[bench]]", 'name = "pulses"', f'deck = "{(work / "pulses.sp").relative_to(ROOT)}"',
+              "", "[[bench]]", f'name = "{bench}"', f'deck = "{(work / f"{bench}.sp").relative_to(ROOT)}"',
               "", "[[corner]]", 'name = "tt"', 'process = "tt"', "vdd = 1.8", "temp = 27"]
     return "\n".join(lines) + "\n"
 

@@ -2,11 +2,11 @@ ambient: 6 and 60 ua shots on 0, 2.5 and 5 ua of dc photodiode current, 6 ua sho
 .include spice/ariel_channel.spice
 .include benches/channel_stimulus.inc
 
-* The 0.5 ns step limit, the tran's tstep, holds until 100 ns after the pulse, past its edge, and the tail
-* takes the truncation error's own step, as in the hazards bench. The stretch before the pulse keeps the
-* limit, because the shifts rest on the coupling's relaxation after clear on dc current, which larger steps
-* would move by a picosecond. Out can sit high in the operating point until clear resets it, so the tail is
-* found by time and not by out.
+* The 0.5 ns step limit, the tran's tstep, holds from 10 ns before the pulse until 100 ns after it, past its
+* edge, and the rest takes the truncation error's own step, as in the hazards bench. The coupling's
+* relaxation after clear on dc current is then integrated at the truncation error's step, which moves single
+* shots by up to a picosecond and the figures by up to 0.3 ps. Out can sit high in the operating point until
+* clear resets it, so the tail is found by time and not by out.
 
 .control
 set wr_singlescale
@@ -24,15 +24,22 @@ foreach index 0 1 2 3 4 5 6 7 8 9
   let dc = dcs[$index]
   let onset = onsets[$index]
   let record_end = onset + 260e-9
+  let fine = onset - 10e-9
   let tail = onset + 100e-9
+  set fine_from = $&fine
   set tail_from = $&tail
   alterparam amp1=$&amp
   alterparam ambient=$&dc
   alterparam t_pulse1=$&onset
   reset
   save i(vsense) v(out) i(vambient) v(clear)
-  stop when time > $tail_from
+  set nostepsizelimit
+  stop when time > $fine_from
   tran 0.5n $&record_end
+  unset nostepsizelimit
+  delete all
+  stop when time > $tail_from
+  resume
   set nostepsizelimit
   delete all
   resume
@@ -47,8 +54,13 @@ alterparam ambient=5u
 alterparam t_pulse1=320n
 reset
 save i(vsense) v(out)
-stop when time > 420n
+set nostepsizelimit
+stop when time > 310n
 tran 0.5n 580n
+unset nostepsizelimit
+delete all
+stop when time > 420n
+resume
 set nostepsizelimit
 delete all
 resume
@@ -62,8 +74,13 @@ alterparam clear1=0
 alterparam t_pulse1=1.3u
 reset
 save i(vsense) v(out) v(en)
-stop when time > 1.4u
+set nostepsizelimit
+stop when time > 1.29u
 tran 0.5n 1.6u
+unset nostepsizelimit
+delete all
+stop when time > 1.4u
+resume
 set nostepsizelimit
 delete all
 resume

@@ -1,5 +1,7 @@
 * whole-channel testbench: supply, pins, photodiode and the channel, set by the parameters below
 
+.include benches/channel_nodesets.inc
+
 .param en0=1 t_en=10n t_en_off=1
 .param clear1=1 clear1_on=10n clear1_off=110n
 .param clear2=0 clear2_on=5u clear2_off=5.2u

@@ -46,7 +46,7 @@ save @m.xpost.xmt2b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt2b.msky130_fd_pr__
 save @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vdsat]
-tran 2.5n 10.2u 0 5n
+tran 5n 10.2u 0 10n
 let vin = v(prep) - v(pren)
 let vout = v(postp) - v(postn)
 wrdata linearity vin vout @m.xpost.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpost.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpost.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpost.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpost.xmt1a.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmt1b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt1b.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmt2a.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmt2b.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmt2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vds] @m.xpost.xmnb.msky130_fd_pr__nfet_01v8[vdsat] @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmpm.msky130_fd_pr__pfet_01v8[vdsat] @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vds] @m.xpost.xmib.msky130_fd_pr__pfet_01v8[vdsat]

@@ -387,8 +387,8 @@ Headroom to the real peak and across mismatch (open)
    A 60 uA shot on 5 uA of ambient current peaks near 0.9 V at the post amplifier's output at slow, so the
    headroom row is judged over a 0.9 V window instead of 0.8 V. The 80 uA triangle reached only 0.853 V
    at fast, so it now runs to 100 uA at the same 40 uA/us slope (10.1 us), with the small-signal
-   reference at its 100 kHz fundamental, and a 5 ns step limit instead of 2 ns, which halves the bench's
-   CPU time (8.6 s a run at tt). The linearity figures moved by up to 0.15 % with the longer triangle
+   reference at its 100 kHz fundamental, and a 10 ns step limit instead of 2 ns, which halves the
+   bench's CPU time; between 2, 5 and 10 ns the figures moved by at most 0.06 % and 0.8 mV. The linearity figures moved by up to 0.15 % with the longer triangle
    (2.36 to 2.29 % at tt own, 1.30 to 1.15 % at fast, 1.71 V, -40 C), because the error is taken against a
    small-signal gain, which the lattice and coupling load differently at the two fundamentals.
 
@@ -835,18 +835,28 @@ Step limit only where timing is judged
    change over; ``delete all`` also drops the save list, so every run names its own saves. Each recorded
    source is delayed past the run in the shots that do not select it. The long ``clear`` and memory cases
    of ``hazards`` keep their limit from the 60 uA pulse on, because a coarse first shot moved the late
-   edge by 2.5 ps, and ``ambient`` keeps its limit before the pulse, where the relaxation after ``clear``
-   on DC current sets the shifts. Figures moved by at most 0.15 ps, except the mismatch samples, whose
-   walk moved by up to 1.2 ps with the time points of the unselected sources gone (170.03 to 168.86 ps in
-   sample 1). CPU time at tt fell by 37 to 47 % in ``channel``, ``hazards``, ``wake`` and ``model``, and by
-   28 % a mismatch sample.
+   edge by 2.5 ps. Figures moved by at most 0.15 ps, except the mismatch samples, whose walk moved by up to
+   1.2 ps with the time points of the unselected sources gone (170.03 to 168.86 ps in sample 1), and
+   ``ambient``, whose shifts rest on the coupling's relaxation after ``clear`` on DC current and moved by
+   up to 2.0 ps (16.56 to 18.52 ps at fast) when the stretch before the pulse took the truncation error's
+   step. CPU time at tt fell by 37 to 47 % in ``channel``, ``hazards``, ``wake`` and ``model``, by 21 % in
+   ``ambient`` and by 28 % a mismatch sample.
 
-Operating point straight from source stepping
-   Every whole-channel shot spends about 3 s of its operating point in dynamic gmin stepping, which fails,
-   and true gmin stepping, which converges. Going straight to source stepping (``.option noopiter
-   gminsteps=0``) took 0.4 s and moved no figure by more than 0.9 ps, but it failed at slow in the
-   ``equalize_step`` bench, on the same netlist, and fell back to a transient operating point. The
-   default path was kept.
+Operating point of the whole channel
+   Every whole-channel shot spent about 3 s of its operating point in dynamic gmin stepping, which
+   fails, and true gmin stepping, which converges (at fast, true gmin stepping failed too and source
+   stepping took over). Going straight to source stepping (``.option noopiter gminsteps=0``) took 0.4 s
+   and moved no figure by more than 0.9 ps, but it failed at slow in the ``equalize_step`` bench, on the
+   same netlist, and fell back to a transient operating point, so it was not kept. The benches now start
+   from initial guesses (``.nodeset``) of the analog blocks' nodes at the typical operating point,
+   written by ``make nodesets`` into ``benches/channel_nodesets.inc`` and
+   ``benches/detector_nodesets.inc``, with a test that fails when they are older than the netlists.
+   Newton then converges at once at tt and fast, and at slow dynamic gmin stepping completes; a guess for
+   a node that no longer exists is ignored. The logic leaves get no guess, and the flops, which the
+   operating point may now leave set, are reset by ``clear`` before every pulse. The channel and
+   ``ambient`` benches took 10 % less CPU time at three corners, and figures moved by up to 2 ps
+   (``ambient`` at fast, as above), within the operating point's own tolerance. The detector bench gained
+   nothing, because its operating point is cheap.
 
 Timestep error in the delays
    With ngspice's default relative tolerance and a 0.1 ns step limit, single delays at typical moved by up

@@ -52,7 +52,7 @@ channel: netlist layout deps
 pulses: netlist layout deps
 	$(PYTHON) -m ariel.pulses
 
-# the operating point's initial guesses for the whole-channel and detector benches, from the tt channel
+# the operating point's initial guesses for the whole-channel benches, from the tt channel
 nodesets: netlist layout deps
 	$(PYTHON) -m ariel.nodesets
 

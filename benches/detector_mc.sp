@@ -1,7 +1,6 @@
 detector_mc: timing detector replaying the typical post amplifier's six pulses, one mismatch sample a run
 .include spice/detector.spice
 .include tests/cases/detector_pulses.spice
-.include benches/detector_nodesets.inc
 
 .param shot=1
 

@@ -847,16 +847,20 @@ Operating point of the whole channel
    fails, and true gmin stepping, which converges (at fast, true gmin stepping failed too and source
    stepping took over). Going straight to source stepping (``.option noopiter gminsteps=0``) took 0.4 s
    and moved no figure by more than 0.9 ps, but it failed at slow in the ``equalize_step`` bench, on the
-   same netlist, and fell back to a transient operating point, so it was not kept. The benches now start
-   from initial guesses (``.nodeset``) of the analog blocks' nodes at the typical operating point,
-   written by ``make nodesets`` into ``benches/channel_nodesets.inc`` and
-   ``benches/detector_nodesets.inc``, with a test that fails when they are older than the netlists.
-   Newton then converges at once at tt and fast, and at slow dynamic gmin stepping completes; a guess for
-   a node that no longer exists is ignored. The logic leaves get no guess, and the flops, which the
-   operating point may now leave set, are reset by ``clear`` before every pulse. The channel and
-   ``ambient`` benches took 10 % less CPU time at three corners, and figures moved by up to 2 ps
-   (``ambient`` at fast, as above), within the operating point's own tolerance. The detector bench gained
-   nothing, because its operating point is cheap.
+   same netlist, and fell back to a transient operating point, so it was not kept. The whole-channel
+   benches now start from initial guesses (``.nodeset``) of the analog blocks' nodes at the typical
+   operating point, written by ``make nodesets`` into ``benches/channel_nodesets.inc``, with a test that
+   fails when they are older than the netlists. Newton then converges at once at tt and fast, and at slow
+   dynamic gmin stepping completes; a guess for a node that no longer exists is ignored. The logic leaves
+   get no guess, and the flops, which the operating point may now leave set, are reset by ``clear``
+   before every pulse. The channel and ``ambient`` benches took 10 % less CPU time at three corners, and
+   figures moved by up to 2 ps (``ambient`` at fast, as above), within the operating point's own
+   tolerance. The same guesses in the detector mismatch bench gained no time, because its operating point
+   is cheap, and in two of 30 samples (4 and 25) its output rose at 311 ns, before the pulse, in four of
+   the six shots, so the operating point that the guesses reached there was not the one of the default
+   path. That bench keeps the default path. Every bench starts from an operating point with ``en`` high,
+   which the channel never sees, since it always wakes from power-down, so a second state reached that way
+   says nothing of the channel in use; it was not traced further.
 
 Timestep error in the delays
    With ngspice's default relative tolerance and a 0.1 ns step limit, single delays at typical moved by up

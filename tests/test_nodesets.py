@@ -28,11 +28,6 @@ def test_analog_nodes_are_chosen_and_logic_left_out(tmp_path):
                       "xdut.xdetector.xtcomp.o1p": pytest.approx(1.25)}
 
 
-def test_detector_guesses_are_named_as_in_its_bench(tmp_path):
-    chosen = nodesets.channel_nodes(nodesets.read_operating_point(listing(tmp_path)))
-    assert set(nodesets.detector_nodes(chosen)) == {"ib_tcomp", "xbias.nb", "xdetector.xtcomp.o1p"}
-
-
 def test_operating_point_without_the_detector_fails(tmp_path):
     values = nodesets.read_operating_point(listing(tmp_path, "xdut.xbias.nb = 0.75\n"))
     with pytest.raises(nodesets.NodesetError, match="no node of the detector"):
@@ -52,7 +47,7 @@ def test_missing_listing_fails(tmp_path):
         nodesets.read_operating_point(tmp_path / "operating_point.txt")
 
 
-@pytest.mark.parametrize("path", [nodesets.CHANNEL, nodesets.DETECTOR])
-def test_guesses_come_from_the_current_netlists(path):
+def test_guesses_come_from_the_current_netlists():
+    path = nodesets.CHANNEL
     assert path.is_file(), f"{path.name} is missing: run make nodesets"
     assert pulses.recorded_hash(path) == pulses.netlist_hash(), f"{path.name} is stale: run make nodesets"

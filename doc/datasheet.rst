@@ -133,8 +133,8 @@ threshold never arms, so it gives no edge, and a comparator edge that comes afte
 disarmed.
 
 The threshold is set at ``thr``. At 16 mV above ``vcm`` the 6 uA shot's first lobe at the comparator inputs
-is 31.4, 36.7 and 26.5 mV at tt, slow and fast against a trip point of 16.1, 16.7 and 16.0 mV, a margin of
-1.95, 2.20 and 1.66 (row ``arming_margin``, CI run of commit 4f3f2de). Above 16.5 mV the faint end loses
+is 29.9, 35.1 and 25.1 mV at tt, slow and fast against a trip point of 16.1, 16.9 and 15.9 mV, a margin of
+1.86, 2.07 and 1.58 (row ``arming_margin``, CI run of commit 49eeed7, with the detector drawn). Above 16.5 mV the faint end loses
 its margin of 1.5 at fast, where the lattice's resistors and capacitors are low. Below 14 mV the 1.5 uA
 shot's lobe, about a quarter of the 6 uA lobe (9.2 mV at slow), comes within 1.5 times of the trip point.
 
@@ -336,6 +336,12 @@ the last section.
 
 .. include:: electrical.rst
 
+The post amplifier's linearity row is taken at 1.71 V and -40 C, as the specification sets it, where the
+error is 0.54, 0.91 and 1.16 % at tt, slow and fast. At each corner's own supply and temperature it is
+2.28 % at tt (1.8 V, 27 C), 0.91 % at slow (1.71 V, -40 C) and 3.55 % at fast (1.89 V, 85 C), because the
+first stage's expansion, which balances the second stage's compression when cold, falls away when hot.
+Both sets come from the same run, and the corner-own figures are not met.
+
 Model
 -----
 
@@ -366,8 +372,8 @@ over the same band, over the midband gain to that node. The SNR is the first lob
 inputs over sigma_v alone. ngspice's devices are silent in transient, so jitter is known from the model
 only.
 
-Figures of the ``model`` bench in the CI run of commit 4f3f2de, each fitted to block simulations at its
-own corner, with the preamplifier core extracted:
+Figures of the ``model`` bench in the CI run of commit 49eeed7, each fitted to block simulations at its
+own corner, with the preamplifier core and the detector's analog leaves extracted:
 
 .. list-table::
    :header-rows: 1
@@ -379,49 +385,49 @@ own corner, with the preamplifier core extracted:
      - fast
    * - walk agreement with the six shots on transistors (ps)
      - at most 100
-     - 7.7
-     - 18.9
-     - 22.8
+     - 3.3
+     - 9.2
+     - 26.1
    * - jitter sigma at an SNR of 20 (ns)
      - at most 1.5 (stretch)
-     - 0.636
-     - 0.789
-     - 0.558
+     - 0.655
+     - 0.827
+     - 0.559
    * - jitter sigma of the 6 uA shot (ns)
      -
-     - 0.147
-     - 0.152
-     - 0.158
+     - 0.148
+     - 0.155
+     - 0.154
    * - walk, model and transistors (ps)
      -
-     - 28.6, 29.3
-     - 66.5, 69.1
-     - 29.5, 44.2
+     - 44.5, 45.2
+     - 68.2, 66.0
+     - 43.8, 58.2
    * - input-referred noise, model and ``.noise`` (pA/rtHz)
      -
-     - 8.97, 9.04
-     - 8.60, 8.64
-     - 9.48, 9.58
+     - 8.86, 8.93
+     - 8.51, 8.55
+     - 9.35, 9.44
    * - noise terms: feedback resistors, input devices, post amplifier (pA/rtHz)
      -
-     - 1.11, 1.08, 8.84
-     - 0.95, 0.79, 8.51
-     - 1.26, 1.41, 9.29
+     - 1.11, 1.07, 8.73
+     - 0.95, 0.78, 8.42
+     - 1.26, 1.39, 9.16
    * - rms noise at the comparator inputs, sigma_v (mV)
      -
-     - 0.362
-     - 0.353
-     - 0.376
+     - 0.336
+     - 0.330
+     - 0.346
    * - timing comparator's input-referred noise (mV)
      -
-     - 0.213
-     - 0.162
-     - 0.263
+     - 0.185
+     - 0.143
+     - 0.230
    * - B (ns*sqrt(mV/ns)), t_dmin (ns), U_off (mV)
      -
-     - 0.923, 1.377, 1.189
-     - 0.789, 1.531, 1.023
-     - 1.019, 1.211, 1.340
+     - 1.146, 1.865, 1.487
+     - 0.979, 2.087, 1.262
+     - 1.295, 1.621, 1.687
 
 The three noise terms add as powers. The post amplifier's term is most of the total, which is why the noise
 row is not met.
@@ -431,8 +437,8 @@ faintest armed shot's.
 
 ``make walk-sweep`` and ``make jitter`` fit the model afresh at tt and write the walk over 55 amplitudes
 (``doc/walk_sweep.csv``) and the jitter against SNR from 5 to 100 (``doc/jitter.csv``), each with the
-command and commit in its header. At commit 4f3f2de the walk over the 55 amplitudes was 28.6 ps, as over
-the six shot amplitudes.
+command and commit in its header. At commit 32db71b, whose circuits are those of the CI run above, the walk
+over the 55 amplitudes was 44.5 ps, as over the six shot amplitudes.
 
 Plots
 -----

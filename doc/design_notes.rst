@@ -682,6 +682,18 @@ Wiring raises the timing comparator's B
    of 1.29, 1.28 and 1.31 with B of 1.15, 0.98 and 1.29. The schematic alone, with no wiring, now gives
    1.69, 1.66 and 1.75, so the channel's row on U_off / B holds on the extraction only.
 
+Rows moved by the drawing
+   Against the CI run of commit 0c35975, in which only the preamplifier core was drawn (both runs side by
+   side, the later one the CI run of commit 49eeed7), three rows moved by more than their margin. U_off
+   rose from 1.19, 1.02 and 1.34 mV to 1.49, 1.26 and 1.69 mV, away from its 1 mV floor, because the load
+   step was raised to hold U_off / B against the wiring (above). The timing comparator's switching point
+   over 30 samples widened from -1.65 to 4.12 mV (sigma 1.33 mV) to -2.64 to 4.33 mV (sigma 1.62 mV),
+   beyond the project's -2 mV and 1.5 mV; 100 samples give a sigma of 1.51 mV drawn against 1.21 mV on the
+   old schematic. The extraction gives every finger its own mismatch draw and the resistors the kit's
+   width-specific models, and which of the two widens the spread was not measured; both rows are pending.
+   Walk at tt rose from 29.3 to 45.2 ps with the larger B, within the 50 ps stretch row, and the lattice
+   crossing walk at slow fell from 40.6 to 37.0 ps, which meets the project's 40 ps.
+
 Floating gates on short fingers
    LVS found every second finger of tcomp's M33, M34, M15 and M16 with its gate open, because the
    generator contacts the gates of 0.15 um fingers on alternate sides and only one strap was brought out.

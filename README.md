@@ -36,61 +36,100 @@ The design follows the high/lowpass timing discriminator with offset walk compen
 
 ## Results
 
-Figures of the CI run of commit 4f3f2de on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME:
-`signoff run signoff/ariel.toml`, verdict SIGNOFF OPEN with 43 of 45 spec items passed and the two open
-ones listed in `signoff/pending`, and `signoff run signoff/preamp.toml`, verdict SIGNOFF PASS) at tt
+Figures of the CI run of commit 49eeed7 on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME), at tt
 (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low).
-The preamplifier is simulated from its extracted layout (capacitance only) in every bench that holds it,
-and every other block from its schematic with estimated wire loads. The extracted core passes DRC in the
-PDK's KLayout deck and in Magic with no error and matches its schematic in LVS. The margin column gives
-the worst corner's distance from the limit.
+`signoff run signoff/ariel.toml` ended SIGNOFF OPEN, with 41 of 48 spec items passed and the seven open ones
+listed in `signoff/pending`, and the configurations of the preamplifier core, `tcomp`, `acomp`, `rc_lattice`
+and `ac_couple` each ended SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic, an LVS match
+and their own row at every corner. The view column says what each figure was simulated on: extracted (the
+block that the row judges is drawn and simulated from its layout with extracted capacitance), mixed (the
+whole channel or the detector, with the preamplifier core and the detector's four analog leaves extracted and
+the post amplifier, bias and logic as schematics with estimated wire loads), schematic (the judged block is a
+schematic, driven as in the channel), model, mismatch, RTL or routed. The last column is the CI run of
+commit 0c35975, run side by side with it, in which only the preamplifier core was drawn; its post amplifier
+rows were taken over 0.8 V with an 80 uA triangle.
 
-| figure | limit | tt | slow | fast | margin |
-| --- | --- | --- | --- | --- | --- |
-| correct shots of seven | 7 | 7 | 7 | 7 | 0 |
-| walk over 6 to 60 uA (ps) | at most 200 (50 at tt, stretch) | 29.3 | 69.1 | 44.2 | 130.9 (20.7 at tt) |
-| walk across 30 mismatch samples at tt, worst (ps) | at most 1000 | 645.9 (sample 13) | | | 354.1 |
-| model walk against the transistors, six amplitudes (ps) | at most 100 | 7.7 | 18.9 | 22.8 | 77.2 |
-| model jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.636 | 0.789 | 0.558 | 0.711 |
-| wake-up (us) | at most 2 | 0.80 | 1.00 | 0.80 | 1.00 |
-| active power (mW) | at most 11 | 8.56 | | | 2.44 |
-| power-down current (uA) | at most 5 | 0.00375 | 0.0003 | 0.864 | 4.14 |
-| preamplifier bandwidth, extracted core, in both configurations (MHz) | at least 10 | 15.8 | 12.4 | 20.8 | 2.4 |
-| transimpedance (kOhm) | 9.5 to 10.5 | 9.99 | | | 0.49 |
-| differential phase margin (deg) | at least 50 | 109.8 | 128.2 | 93.2 | 43.2 |
-| common-mode phase margin (deg) | at least 50 | 80.8 | 87.4 | 66.7 | 16.7 |
-| input-referred noise (pA/rtHz) | at most 3 | 9.04 | 8.64 | 9.58 | -6.58 (pending) |
-| post amplifier gain at 5 MHz, driven by the preamplifier | 1.1 to 1.3 | 1.207 | 1.266 | 1.170 | 0.034 |
-| post amplifier linearity at 1.71 V, -40 C, driven by the preamplifier (%) | at most 2 | 0.57 | 1.00 | 1.30 | 0.70 |
-| bias start-up (us) | at most 1 | 0.32 | 0.39 | 0.26 | 0.61 |
+| figure | view | limit | tt | slow | fast | before the drawing, tt / slow / fast |
+| --- | --- | --- | --- | --- | --- | --- |
+| preamplifier bandwidth (MHz) | extracted | at least 10 | 15.8 | 12.4 | 20.8 | 15.8 / 12.4 / 20.8 |
+| transimpedance (kOhm) | extracted | 9.5 to 10.5 | 9.99 |  |  | 9.99 |
+| differential phase margin (deg) | extracted | at least 50 | 109.8 | 128.2 | 93.2 | 109.8 / 128.2 / 93.2 |
+| common-mode phase margin (deg) | extracted | at least 50 | 80.8 | 87.4 | 66.7 | 80.8 / 87.4 / 66.7 |
+| input-referred noise (pA/rtHz) | mixed | at most 3 | 8.93 | 8.55 | 9.44 | 9.04 / 8.64 / 9.58 |
+| post amplifier gain at 5 MHz | schematic | 1.1 to 1.3 | 1.21 | 1.27 | 1.17 | 1.21 / 1.27 / 1.17 |
+| post amplifier linearity at 1.71 V, -40 C (%) | schematic | at most 2 | 0.539 | 0.907 | 1.16 | 0.571 / 0.995 / 1.30 |
+| bias start-up (us) | schematic | at most 1 | 0.332 | 0.408 | 0.267 | 0.319 / 0.394 / 0.255 |
+| correct shots of seven, typical | mixed | at least 7 | 7 |  |  | 7 |
+| correct shots of seven | mixed | at least 7 | 7 | 7 | 7 | 7 / 7 / 7 |
+| walk over 6 to 60 uA (ps) | mixed | at most 200 | 45.2 | 66.0 | 58.2 | 29.3 / 69.1 / 44.2 |
+| walk over 6 to 60 uA, typical (stretch) (ps) | mixed | at most 50 | 45.2 |  |  | 29.3 |
+| detector walk over 30 mismatch samples (ps) | mismatch | at most 1000 | 25.1 to 477.2 |  |  | 15.7 to 645.9 |
+| wake-up (us) | mixed | at most 2 | 0.8 | 1 | 0.8 | 0.8 / 1 / 0.8 |
+| active power (mW) | mixed | at most 11 | 8.56 |  |  | 8.56 |
+| power-down current (uA) | mixed | at most 5 | 0.00396 | 0.000475 | 0.869 | 0.00375 / 0.0003 / 0.864 |
+| model walk against transistors (ps) | model | at most 100 | 3.34 | 9.19 | 26.1 | 7.71 / 18.9 / 22.8 |
+| model jitter at SNR 20 (stretch) (ns) | model | at most 1.5 | 0.655 | 0.827 | 0.559 | 0.636 / 0.789 / 0.558 |
+| controller testbench mismatches | RTL | at most 0 | 0 |  |  | 0 |
+| controller outputs unknown after reset | RTL | at most 0 | 0 |  |  | 0 |
+| controller setup slack, slow (ns) | routed | at least 0 | 7.02 |  |  | 7.02 |
+| controller hold slack, slow (ns) | routed | at least 0 | 0.62 |  |  | 0.62 |
+| controller setup slack, fast (ns) | routed | at least 0 | 10.6 |  |  | 10.6 |
+| controller hold slack, fast (ns) | routed | at least 0 | 0.149 |  |  | 0.149 |
+| controller route violations | routed | at most 0 | 0 |  |  | 0 |
 
 The project's own rows from the same run:
 
-| figure | limit | tt | slow | fast | margin |
-| --- | --- | --- | --- | --- | --- |
-| lattice crossing walk, no comparator delay (ps) | at most 40 | 28.3 | 40.6 | 28.4 | -0.6 (pending) |
-| 6 uA first lobe over the arming trip point | at least 1.5 | 1.95 | 2.20 | 1.66 | 0.16 |
-| preamplifier headroom (mV) | at least 50 | 124.5 | 104.4 | 127.3 | 54.4 |
-| post amplifier headroom over the swing, driven by the preamplifier (mV) | at least 25 | 82.7 | 41.0 | 65.6 | 16.0 |
-| comparator offset U_off (mV) | 1 to 3 | 1.19 | 1.02 | 1.34 | 0.02 |
-| U_off / B | 1.19 to 1.36 | 1.291 | 1.290 | 1.328 | 0.032 |
-| comparator output reversals | 0 | 0 | 0 | 0 | 0 |
-| false edges in the hazard cases | 0 | 0 | 0 | 0 | 0 |
-| edges from a 75 uA overload | 1 | 1 | 1 | 1 | 0 |
-| delay of the 75 uA overload against 60 uA (ps) | at most 1000 | 54.5 | 29.3 | 44.7 | 945.5 |
-| delay shift of 6 uA after a cleared 60 uA shot (ps) | at most 200 | 7.2 | 37.9 | 0.8 | 162.1 |
-| delay shift from 2.5 and 5 uA of ambient light, across the window (ps) | at most 100 | 25.9 | 22.6 | 17.7 | 74.1 |
-| walk with 0 to 5 uA of ambient light, 6 and 60 uA (ps) | at most 200 | 37.4 | 50.5 | 46.7 | 149.5 |
-| wake shot on 5 uA of ambient light against settled (ps) | at most 100 | 0.8 | 4.5 | 0.5 | 95.5 |
-| timing comparator switching point over 30 samples (mV) | -2 to 6, sigma at most 1.5 | -1.65 to 4.12, sigma 1.33 | | | 0.35, 0.17 |
-| arming comparator trip point over 30 samples (mV) | 14 to 26, sigma at most 2 | 17.05 to 23.18, sigma 1.29 | | | 2.82, 0.71 |
-| controller on the channel: wrong reports | 0 | 0 | 0 | 0 | 0 |
-| controller on the channel: `clear` width (ns) | at least 100 | 120.1 | 120.2 | 120.1 | 20.1 |
-| controller on the channel: trigger after `clear` falls (ns) | at least 200 | 219.8 | 219.8 | 219.9 | 19.8 |
-| controller on the channel: pulse after `clear` falls (ns) | at least 200 | 298.2 | 298.0 | 298.3 | 98.0 |
+| figure | view | limit | tt | slow | fast | before the drawing, tt / slow / fast |
+| --- | --- | --- | --- | --- | --- | --- |
+| preamplifier headroom (mV) | extracted | at least 50 | 124.5 | 104.4 | 127.3 | 124.5 / 104.4 / 127.3 |
+| post amplifier headroom over 0.9 V (mV) | schematic | at least 25 | 36.9 | 13.9 | -8.28 | 82.7 / 41.0 / 65.6 |
+| post amplifier linearity at the corner's supply and temperature (%) | schematic | at most 2 | 2.28 | 0.907 | 3.55 |  |
+| post amplifier linearity at 1.71 V, -40 C, 30 samples (%) | mismatch | at most 2 | 0.34 to 2.87 |  |  |  |
+| post amplifier headroom at 1.71 V, -40 C, 30 samples (mV) | mismatch | at least 25 | 3.38 to 31.3 |  |  |  |
+| timing comparator offset U_off (mV) | extracted | 1 to 3 | 1.49 | 1.26 | 1.69 | 1.19 / 1.02 / 1.34 |
+| U_off over delay constant B | extracted | 1.19 to 1.36 | 1.29 | 1.28 | 1.31 | 1.29 / 1.29 / 1.33 |
+| comparator output reversals | extracted | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 |
+| lattice crossing walk (ps) | mixed | at most 40 | 31.5 | 37.0 | 32.2 | 28.3 / 40.6 / 28.4 |
+| 6 uA first lobe over the arming trip point | mixed | at least 1.5 | 1.86 | 2.07 | 1.58 | 1.95 / 2.20 / 1.66 |
+| false edges in the hazard cases | mixed | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 |
+| edges from a 75 uA overload | mixed | 1 to 1 | 1 | 1 | 1 | 1 / 1 / 1 |
+| 75 uA overload delay against 60 uA (ps) | mixed | at most 1000 | 53.6 | 44.2 | 45.1 | 54.5 / 29.3 / 44.7 |
+| 6 uA shift after a cleared 60 uA shot (ps) | mixed | at most 200 | 8.57 | 44.1 | 0.532 | 7.16 / 37.9 / 0.814 |
+| delay shift from ambient light (ps) | mixed | at most 100 | 28.7 | 26.8 | 15.3 | 25.9 / 22.6 / 17.7 |
+| walk with 0 to 5 uA of ambient light (ps) | mixed | at most 200 | 52.2 | 28.8 | 61.9 | 37.4 / 50.5 / 46.7 |
+| wake shot on ambient light against settled (ps) | mixed | at most 100 | 1.92 | 4.09 | 0.558 | 0.763 / 4.49 / 0.482 |
+| timing comparator switching point, 30 samples (mV) | mismatch | -2 to 6 | -2.64 to 4.33 |  |  | -1.65 to 4.12 |
+| timing comparator switching point sigma (mV) | mismatch | at most 1.5 | 1.62 |  |  | 1.33 |
+| arming comparator trip point, 30 samples (mV) | mismatch | 14 to 26 | 17.4 to 22.8 |  |  | 17.1 to 23.2 |
+| arming comparator trip point sigma (mV) | mismatch | at most 2 | 1.55 |  |  | 1.29 |
+| controller on the channel, wrong reports | mixed | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 |
+| controller on the channel, clear width (ns) | mixed | at least 100 | 120.1 | 120.2 | 120.1 | 120.1 / 120.2 / 120.1 |
+| controller on the channel, pulse after clear (ns) | mixed | at least 200 | 298.2 | 298.0 | 298.3 | 298.2 / 298.0 / 298.3 |
+| controller on the channel, trigger after clear (ns) | mixed | at least 200 | 219.8 | 219.8 | 219.9 | 219.8 / 219.8 / 219.9 |
 
-The timing comparator's fitted delay constant B is 0.92, 0.79 and 1.02 ns*sqrt(mV/ns) at tt, slow and fast,
-with t_dmin 1.38, 1.53 and 1.21 ns (the `model` bench's fit to the comparator's ramps).
+Each drawn block's own configuration, on its extracted layout alone:
+
+| figure | view | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- | --- |
+| preamplifier bandwidth, preamplifier configuration (MHz) | extracted | at least 10 | 15.8 | 12.4 | 20.8 |
+| U_off over B, timing comparator configuration | extracted | 1.19 to 1.36 | 1.29 | 1.29 | 1.31 |
+| arming trip point with thr at 20 mV, arming comparator configuration (mV) | extracted | 18 to 22 | 20.1 | 21.0 | 19.8 |
+| lattice crossing walk, drawn against schematic lattice (ps) | extracted | at most 4 | 1.34 | 0.26 | 2.82 |
+| comparator input step when eq falls, coupling configuration (uV) | extracted | at most 20 | 4.19 | 1.56 | 7.33 |
+
+| block | area (um2) | width x height (um) | extracted wiring (fF, all nets) |
+| --- | --- | --- | --- |
+| preamp | 53,064 | 252.3 x 210.3 | 2,281 |
+| tcomp | 4,537 | 50.6 x 89.7 | 372 |
+| acomp | 2,004 | 40.0 x 50.1 | 219 |
+| rc_lattice | 2,309 | 57.8 x 39.9 | 167 |
+| ac_couple | 4,326 | 67.9 x 63.8 | 337 |
+
+The timing comparator's fitted delay constant B is 1.15, 0.98 and 1.29 ns*sqrt(mV/ns) at tt, slow and fast,
+with t_dmin 1.86, 2.09 and 1.62 ns (the `model` bench's fit to the comparator's ramps). The drawn comparator's
+wiring raised B by about a quarter, and its U_off load step was raised from 1.6 to 1.95 % to keep U_off / B in
+its band, which moved U_off by more than its margin (design notes, Wiring raises the timing comparator's B).
+The wider offset spread of the drawn comparator over mismatch is listed in `signoff/pending`.
 
 The channel benches set `thr` 16 mV above `vcm`, the datasheet's setting, and the comparator benches
 (`tcomp_ramp`, `comp_offset`) 20 mV, because their rows hold the trip point's offset from the setting. The
@@ -98,29 +137,29 @@ The channel benches set `thr` 16 mV above `vcm`, the datasheet's setting, and th
 and 6 uA on 0 and 5 uA at 220 ns, where the controller's trigger comes, and at 700 ns. Each shot is
 compared with its twin without DC current at the same amplitude and time.
 
-The controller's rows from the same run: no mismatch in its testbench and no unknown output after reset;
-setup and hold slack of 7.020 and 0.620 ns at slow and 10.557 and 0.149 ns at fast with a 5 % derate; no
-route violation.
-
-Four faults are planted and caught in that run: the bias start-up device with its drain on the wrong net
+Five faults are planted and caught in that run: the bias start-up device with its drain on the wrong net
 (`tests/faults/bias_startup_drain.patch`, caught by `bias_start`, which printed no start-up time), a post
 amplifier degeneration resistor drawn 2.85 um wide instead of 1.41 um
-(`tests/faults/postamp_degeneration_width.patch`, caught by `postamp_gain` at 1.91 to 2.12), the
-controller's second synchroniser flop fed from `out` directly (`tests/faults/synchroniser_bypass.patch`,
-caught by `logic_bench` with 57,557 failures), and a feedback resistor of the drawn core 3 um short
-(`tests/faults/short_feedback_resistor.patch`, caught by LVS). On a patched copy run by hand at tt (`signoff sim signoff/ariel.toml model --corner tt`), the post
-amplifier fault moves the model's walk from 28.6 to 245.9 ps and its sigma_v from 0.362 to 0.538 mV.
+(`tests/faults/postamp_degeneration_width.patch`, caught by `postamp_gain`), the controller's second
+synchroniser flop fed from `out` directly (`tests/faults/synchroniser_bypass.patch`, caught by
+`logic_bench`), a feedback resistor of the drawn core 3 um short (`tests/faults/short_feedback_resistor.patch`,
+caught by LVS), and the output taps of the drawn timing comparator's two U_off loads exchanged
+(`tests/faults/tcomp_offset_taps_swapped.patch`, caught by LVS; on a patched copy run by hand at tt, `tcomp_ramp` read U_off as -1.52 mV).
+On a patched copy of the design of commit 4f3f2de run by hand at tt (`signoff sim signoff/ariel.toml model
+--corner tt`), the post amplifier fault moved the model's walk from 28.6 to 245.9 ps and its sigma_v from
+0.362 to 0.538 mV.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the controller's registers and
-timing, the electrical table of this run with min, typ and max for every row, the model, and the plots.
+timing, the electrical table of this run with min, typ and max and the view of every row, the model, the
+plots and the layouts.
 
 Rows not met are listed with their figures and runs in `signoff/pending`, which CI prints. The input-referred
 noise is out of reach with the specified post amplifier on 1.71 V within 11 mW: the post amplifier's split
-tails give 8.8 pA/rtHz of it and the preamplifier 1.9, and post amplifiers with one tail at the centre of
-each pair's degeneration were reviewed in three versions and one simulated, which closed the noise
-(2.42 to 3.58 pA/rtHz) but broke linearity (14.9 to 22.7 %), as `doc/design_notes.rst` records. The lattice
-crossing walk at slow is 40.6 ps against the project's 40 ps. The crossed corners, run by hand, are recorded
-in `doc/design_notes.rst` with their misses in `signoff/pending`.
+tails give 8.7 pA/rtHz of it and the preamplifier 1.9, and its three attempts are recorded under
+`doc/attempts/`. The post amplifier misses 2 % of linearity at the corners' own supply and temperature at tt
+and fast, and 25 mV of headroom over the real 0.9 V peak at slow and fast, and both miss in some mismatch
+samples; one attempt to mend the linearity is recorded in `doc/design_notes.rst`. The crossed corners, run by
+hand, are recorded in `doc/design_notes.rst` with their misses in `signoff/pending`.
 
 ## Model
 
@@ -158,26 +197,24 @@ noise counts only within the comparator's own bandwidth. The bench prints the co
 (`jitter_6ua_ns`). A first lobe of 20 sigma_v belongs to a pulse of about 1.4 uA, which never arms the
 channel.
 
-Figures of the `model` bench in the CI run of commit 4f3f2de:
+Figures of the `model` bench in the CI run of commit 49eeed7, with the preamplifier core and the detector's
+analog leaves extracted:
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| walk agreement with the transistors over six amplitudes (ps) | at most 100 | 7.7 | 18.9 | 22.8 |
-| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.636 | 0.789 | 0.558 |
-| jitter sigma of the 6 uA shot (ns) | | 0.147 | 0.152 | 0.158 |
-| model walk / transistor walk (ps) | | 28.6 / 29.3 | 66.5 / 69.1 | 29.5 / 44.2 |
-| input-referred noise, model / `.noise` (pA/rtHz) | | 8.97 / 9.04 | 8.60 / 8.64 | 9.48 / 9.58 |
-| noise terms: feedback resistors, input devices, post amplifier (pA/rtHz) | | 1.11, 1.08, 8.84 | 0.95, 0.79, 8.51 | 1.26, 1.41, 9.29 |
-| rms noise at the comparator inputs, sigma_v (mV) | | 0.362 | 0.353 | 0.376 |
-| timing comparator's input-referred noise (mV) | | 0.213 | 0.162 | 0.263 |
-
-With the smaller timing comparator the comparator's own noise is a larger share than with the first one
-(0.133 mV at tt against sigma_v of 0.344 mV, run alone at tt before the comparator change).
+| walk agreement with the transistors over six amplitudes (ps) | at most 100 | 3.3 | 9.2 | 26.1 |
+| jitter sigma at an SNR of 20 (ns) | at most 1.5 (stretch) | 0.655 | 0.827 | 0.559 |
+| jitter sigma of the 6 uA shot (ns) | | 0.148 | 0.155 | 0.154 |
+| model walk / transistor walk (ps) | | 44.5 / 45.2 | 68.2 / 66.0 | 43.8 / 58.2 |
+| input-referred noise, model / `.noise` (pA/rtHz) | | 8.86 / 8.93 | 8.51 / 8.55 | 9.35 / 9.44 |
+| noise terms: feedback resistors, input devices, post amplifier (pA/rtHz) | | 1.11, 1.07, 8.73 | 0.95, 0.78, 8.42 | 1.26, 1.39, 9.16 |
+| rms noise at the comparator inputs, sigma_v (mV) | | 0.336 | 0.330 | 0.346 |
+| timing comparator's input-referred noise (mV) | | 0.185 | 0.143 | 0.230 |
 
 `make walk-sweep` and `make jitter` fit the model afresh at tt and write `doc/walk_sweep.csv` and
 `doc/jitter.csv` with their plots. `make plots` draws the datasheet's plots into `doc/plots/` from fresh
-runs at tt. On the design of commit 4f3f2de the model's walk over 55 amplitudes from 6 to 60 uA was 28.6 ps,
-as over the six shot amplitudes.
+runs at tt. On the design of commit 32db71b, whose circuits are those of the CI run above, the model's walk
+over 55 amplitudes from 6 to 60 uA was 44.5 ps, as over the six shot amplitudes.
 
 ## Use
 
@@ -194,7 +231,8 @@ On a fresh machine:
 | `make test` | netlists every cell and runs the pytest suite (the test command of CI) |
 | `make layout` | draws the preamplifier core and the detector's four analog leaves in batch Magic into `build/layout/` (GDS and extraction stay out of the repository) |
 | `make picture` | writes `doc/CELL_layout.png` of every drawn block with KLayout |
-| `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/`, through `signoff sim` with the extracted preamplifier |
+| `make pulses` | writes the typical post amplifier's pulses for the detector mismatch bench into `tests/cases/`, through `signoff sim` with the drawn blocks extracted |
+| `make nodesets` | writes the whole-channel benches' initial guesses of the operating point into `benches/channel_nodesets.inc`, from the tt channel; a test fails when they are older than the netlists |
 | `make rtl` | compiles the controller's testbench and reset test into `build/logic/`, and the `sequence` bench's image into `build/rtl/sequence.vvp`, with Icarus |
 | `make logic` | runs both and prints `failures` and `unknown_outputs` |
 | `make flow` | runs the controller through the OpenROAD flow and prints its slack and route figures |

@@ -646,10 +646,13 @@ errors in the kit's KLayout deck and in Magic, and an LVS match, for each. The s
 units as separate instances: each resistor's segments are shortened so that the string keeps the value of
 one strip in the kit's model, with its extra heads.
 
-The signal nets of the detector, extracted capacitance against what their devices bring (fF at tt).
-For the comparators the devices' share is their capacitance at the operating point (gates, junctions);
-for the passive blocks it is what the generated device cells extract alone (MIM plate edges and bottom
-plates, resistor heads), since their gate, junction and body capacitance is in the kit's models.
+The signal nets of the detector, extracted capacitance against what their devices bring (fF at tt). The
+wiring is the sum of the extracted capacitors on each net in the netlist of ``signoff run
+signoff/CELL.toml``. For the comparators the devices' share is their capacitance at the operating point
+(gates, junctions) from an ``.op`` of the schematic's devices; for the passive blocks it is what the
+generated device cells extract alone (MIM plate edges and bottom plates, resistor heads), since their gate,
+junction and body capacitance is in the kit's models. The scripts that summed the devices' shares were run
+by hand and are not kept.
 
 ==========================  =========  ===================  ========
 net                         wiring     devices              block

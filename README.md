@@ -408,38 +408,46 @@ by hand to a copy of the sources, it made `sh benches/logic/run.sh` report 57,55
 
 Each whole-channel shot is its own transient run from the operating point, with `clear` pulsed first and
 the pulse 210 ns after `clear` begins to fall (209 ns between their 50 % points), unless the table gives
-other times. The CPU times are user seconds of one `signoff sim` run at typical of the design of commit
-4f3f2de on this project's 8-core machine, with four such runs going at once.
+other times. The whole-channel benches start their operating points from the guesses of `make nodesets`, and
+hold their step limit only from 10 ns before each pulse until `out` rises or the record's required tail
+ends. The CPU times are user seconds of one `signoff sim` run at typical of the design of commit 49eeed7 on
+this project's 8-core machine, with four such runs going at once.
 
 | bench | what it runs | CPU at tt (s) |
 | --- | --- | --- |
-| `bias_start` | supply ramp and `en` step with the real consumers; every output must end in its window | 38.3 |
-| `preamp_ac` | `.ac` with photodiode, pads and post amplifier load; `.op` headroom from the device table | 10.3 |
-| `preamp_loop` | differential and common-mode loop gain, opened between `oap`/`oan` and `outp`/`outn` in the bench | 13.8 |
-| `noise` | `.noise` of preamplifier and post amplifier with the lattice as load, with each one's share | 9.9 |
-| `postamp_dc` | the extracted preamplifier with photodiode and pads drives the post amplifier: gain at 5 MHz with the lattice, linearity and headroom over a slow triangle of photodiode current (`ariel.linearity`), run at the corner and at 1.71 V, -40 C | 31.1 (both runs) |
-| `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps, input capacitance | 22.3 |
-| `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 175.9 (30 samples) |
-| `channel` | whole channel, seven shots, and the arming comparator's trip point by bisection | 138.6 |
-| `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 209.9 |
-| `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, 6 uA on 0 and 5 uA at 220 and 700 ns, and a wake shot on 5 uA | 155.8 |
-| `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 94.9 |
-| `power` | whole channel, `en` low then high | 16.8 |
-| `sequence` | `ariel_ctrl` in Icarus on the whole channel: a 20 uA shot and an empty window | 56.5 |
-| `detector_mc` | detector replaying the typical post amplifier pulses, 30 mismatch samples | 1565 (52 a sample), not timed again |
-| `logic` | controller testbench against its model, and reset test, in Icarus | 15.3 |
+| `bias_start` | supply ramp and `en` step with the real consumers; every output must end in its window | 39.6 |
+| `preamp_ac` | `.ac` with photodiode, pads and post amplifier load; headroom from the device table | 7.8 |
+| `preamp_loop` | differential and common-mode loop gain, opened between `oap`/`oan` and `outp`/`outn` in the bench | 11.2 |
+| `noise` | `.noise` of preamplifier and post amplifier with the lattice as load, with each one's share | 8.7 |
+| `postamp_dc` | the extracted preamplifier with photodiode and pads drives the post amplifier: gain at 5 MHz with the lattice, linearity and headroom over a slow triangle of photodiode current to 100 uA (`ariel.linearity`), run at the corner and at 1.71 V, -40 C; 30 mismatch samples at the latter | 18.0 (both runs; about 9 a sample) |
+| `tcomp_ramp` | comparator ramps of 3 to 40 mV/ns from the bias's own `vcm`, U_off by bisection, reversal sweeps, input capacitance | 32.5 |
+| `comp_offset` | switching points of both comparators by bisection, 30 mismatch samples at tt | 12.2 (one run) |
+| `channel` | whole channel, seven shots, and the arming comparator's trip point from a slow triangle | 59.2 |
+| `hazards` | whole channel: late `clear`, early pulse, faint pulse on the tail, `en` falling in a shot, memory after `clear`, 60 and 75 uA | 111.5 |
+| `ambient` | whole channel: 6 and 60 uA on 0, 2.5 and 5 uA of DC current 209 ns after `clear` falls, 6 uA on 0 and 5 uA at 220 and 700 ns, and a wake shot on 5 uA | 74.8 |
+| `wake` | whole channel, eight 20 uA shots from 0.2 to 2.0 us after `en` and a settled reference | 72.8 |
+| `power` | whole channel, `en` low then high | 15.0 |
+| `sequence` | `ariel_ctrl` in Icarus on the whole channel: a 20 uA shot and an empty window | 79.1 |
+| `detector_mc` | detector replaying the typical post amplifier pulses, 30 mismatch samples | 85.3 for the nominal run and two samples (about 28 a sample) |
+| `logic` | controller testbench against its model, and reset test, in Icarus | 6.9 |
 | `flow` | controller through the OpenROAD flow, timed at slow and fast | 146.9 (NUM_CORES = 2), not timed again |
-| `model` | command bench: block simulations for the model, the comparator's noise, the model, and the six timed shots of the whole channel | 212.2 |
-| `signoff run signoff/preamp.toml` | DRC, LVS and extraction of the drawn core, `preamp_ac` on it at three corners, the layout fault | 34.2, not timed again |
+| `model` | command bench: block simulations for the model, the comparator's noise, the model, and the six timed shots of the whole channel | 124.2 |
+| `preamp_ac` in `signoff/preamp.toml` | the drawn core's own row | 6.1 |
+| `tcomp_ramp` in `signoff/tcomp.toml` | the drawn timing comparator's own row | 27.0 |
+| `comp_offset` in `signoff/acomp.toml` | the drawn arming comparator's own row | 9.2 |
+| `lattice_match` in `signoff/rc_lattice.toml` | two whole channels, one with the drawn lattice and one with its schematic, 6 and 60 uA | 34.7 |
+| `equalize_step` in `signoff/ac_couple.toml` | whole channel without a pulse, the differential step at the comparator inputs when `eq` falls | 8.3 |
 
-The `detector_mc` figure was taken on the comparator's branch while two other workers ran, and the `flow`
-and `preamp` figures are those of commit 2c9ecf9.
+The `flow` figure is that of commit 2c9ecf9.
 
-A whole `.ci/run` of commit 4f3f2de took 125.6 CPU minutes (7,441 s user and 93 s system, 32.2 minutes of
+The whole `.ci/run` of commit 49eeed7 took 88.0 CPU minutes (5,175 s user and 108 s system, 23.6 minutes of
 wall time on 8 cores), timed with `/usr/bin/time` side by side on this machine with the `.ci/run` of commit
-a938bcd, which took 118.0 CPU minutes (6,993 s user and 88 s system, 31.9 minutes of wall time): a ratio of
-1.06. Both ran from clean clones with an empty HOME and were started together, so each ran on about half of
-the machine.
+0c35975, which took 76.6 CPU minutes (4,527 s user and 69 s system, 19.5 minutes of wall time): a ratio of
+1.15. Both ran from clean clones with an empty HOME and were started together, so each ran on about half of
+the machine. The same base commit took 3,959 to 4,596 CPU seconds in the four pairs run on this machine,
+so one pair's ratio is known to about 0.1; the pair before this one, on commit 0ef5afd, whose benches
+differ only in the detector bench's initial guesses (which changed its time by nothing measurable), gave
+1.21 (4,817 s against 3,976 s).
 
 ### Controller on the channel
 

@@ -477,7 +477,8 @@ its three attempts are recorded under ``doc/attempts/``.
    * - F3
      - The design notes' crossed-corner table of the whole channel came from an older commit.
      - minor
-     - Replaced by a run of the commit with the drawn detector at all seven crossed corners.
+     - Replaced by a run at commit a9284eb, with the detector drawn, at all seven crossed corners; the
+       misses there are listed in ``signoff/pending``.
      - Design notes, Crossed corners (the table names its run).
    * - F4
      - The README said that the ``sequence`` bench was not run with the trigger at slow and fast, which CI
